@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile  --  netlists, logic build, tests and the lock run
+# ----------------------------------------------------------------------------
+
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD      := build
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/$(BUILD)/home
+
+SCHEMATICS := $(wildcard cells/*.sch)
+NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
+RTL        := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+
+.PHONY: all netlist rtl test lock check clean
+
+all: netlist rtl
+
+# ----------------------------------------------------------------------------
+# Leaf netlists
+# ----------------------------------------------------------------------------
+# xschem writes its undo files under HOME, so each run gets a private HOME.
+netlist: $(NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ----------------------------------------------------------------------------
+rtl: $(BUILD)/rtl/cal_ctrl.vvp
+
+$(BUILD)/rtl/cal_ctrl.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s cal_ctrl_cosim -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Tests and runs
+# ----------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+lock: all
+	signoff sim signoff/pll.toml loop_tran --corner tt
+
+check: all test
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf $(BUILD)
