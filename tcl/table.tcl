@@ -6,24 +6,32 @@ namespace eval table {
 }
 
 # Returns a list of columns, each a list of doubles. Every line must hold
-# exactly ncols finite numbers; lines starting with '#' are skipped.
-proc table::read {path ncols} {
+# exactly ncols finite numbers; lines starting with '#' are skipped, and so is
+# the first line where header is set (ngspice's wrdata names its vectors).
+proc table::read {path ncols {header 0}} {
     if {![file readable $path]} {
         error "table: no readable file $path"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    return [table::parse $text $ncols $path]
+    return [table::parse $text $ncols $path $header]
 }
 
-proc table::parse {text ncols {source "table"}} {
+proc table::parse {text ncols {source "table"} {header 0}} {
     set columns [lrepeat $ncols {}]
     set number 0
     foreach line [split $text "\n"] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$header} {
+            set header 0
+            if {[llength $line] != $ncols} {
+                error "table: $source header names [llength $line] columns, expected $ncols"
+            }
             continue
         }
         set fields [regexp -all -inline {\S+} $line]

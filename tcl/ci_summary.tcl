@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# ci_summary.tcl  --  final count line of a CI run
+# ----------------------------------------------------------------------------
+package require json
+
+lassign $argv report log
+set passed 0
+set failed 0
+
+# tcltest cases
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {[regexp -line {^tcltest: (\d+) passed, (\d+) failed} $text -> ok bad]} {
+    incr passed $ok
+    incr failed $bad
+} else {
+    puts "ci: the tcltest suites printed no count"
+    incr failed
+}
+
+# sign-off run, one test: PASS, or OPEN with every failure on the pending list
+if {[regexp -line {^SIGNOFF (\w+)} $text -> verdict] && $verdict in {PASS OPEN}} {
+    incr passed
+} else {
+    puts "ci: signoff did not end in PASS or OPEN"
+    incr failed
+}
+
+# wall time of the whole-loop run at each corner
+if {[file readable $report]} {
+    set channel [open $report r]
+    set data [json::json2dict [read $channel]]
+    close $channel
+    set found 0
+    foreach path [lsort [glob -nocomplain [file join [file dirname $report] spec loop_tran * post.log]]] {
+        set channel [open $path r]
+        set post [read $channel]
+        close $channel
+        if {[regexp -line {^wall_min = (\S+)} $post -> minutes]} {
+            puts [format "ci: loop_tran at %s took %.1f minutes" [file tail [file dirname $path]] $minutes]
+            set found 1
+        }
+    }
+    if {!$found} {
+        puts "ci: no loop_tran wall time was found"
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
