@@ -56,7 +56,7 @@ rdone   done 0 1meg
 * Run
 * ----------------------------------------------------------------------------
 .tran 20p {tstop} uic
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set num_threads=1

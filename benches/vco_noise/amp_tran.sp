@@ -1,0 +1,55 @@
+* vco_noise: tank amplitude while oscillating
+* ----------------------------------------------------------------------------
+* amp_tran.sp  --  differential tank voltage in steady oscillation
+* ----------------------------------------------------------------------------
+* amp.dat columns: t_s vdiff_v (band {band}, vctrl 0.55 V, last 5 ns)
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+icore   ibc   vss   20u
+rcore   ibc   vss   1meg
+ibuf    vdd   ibb   20u
+rbuf    vdd   ibb   1meg
+
+* ----------------------------------------------------------------------------
+* Control and band
+* ----------------------------------------------------------------------------
+vctl    vcs   0     0.55
+rctl    vcs   vctrl 200
+vb0     bd0   0     {vdd * (floor(band / 1) % 2)}
+vb1     bd1   0     {vdd * (floor(band / 2) % 2)}
+vb2     bd2   0     {vdd * (floor(band / 4) % 2)}
+vb3     bd3   0     {vdd * (floor(band / 8) % 2)}
+rb0     bd0   b0    300
+rb1     bd1   b1    300
+rb2     bd2   b2    300
+rb3     bd3   b3    300
+
+* ----------------------------------------------------------------------------
+* VCO, tank and buffer with its loads
+* ----------------------------------------------------------------------------
+xcore   outp outn vctrl b0 b1 b2 b3 ibc vdd vss  vco_core
+xind    outp outn                                vco_ind
+xbuf    outp outn lop lon ibb vdd vss            vco_buf
+clop    lop   0     50f
+clon    lon   0     50f
+cdivp   lop   0     30f
+cdivn   lon   0     30f
+
+* Small differential offset to start the oscillation
+.ic v(outp)=0.6 v(outn)=0.5
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+shell rm -f amp.dat
+tran 10p 60n 55n
+let vdiff = v(outp) - v(outn)
+wrdata amp.dat vdiff
+.endc
+.end
