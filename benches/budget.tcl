@@ -44,15 +44,17 @@ lassign [table::read lpf_z.dat 3] freqs z_real z_imag
 lassign [table::read lpf_noise.dat 2] r_freqs r_density
 
 set text [runs::simulate $root budget refbuf_noise]
-set ref_sigma [runs::value $text sigma_v]
-set ref_slope [runs::value $text slope_v_per_s]
+set ref_sigma_t 0.0
+foreach stage {first second} {
+    set ref_sigma_t [expr {hypot($ref_sigma_t, [runs::value $text sigma_v_$stage] / [runs::value $text slope_$stage])}]
+}
 
 set text [runs::simulate $root budget div_noise]
 set div_sigma_t 0.0
 foreach {name stage} {div2 div2 cml2cmos cml2cmos div5 div5a div5 div5b} {
     set sigma [runs::value $text sigma_v_$stage]
     set slope [runs::value $text slope_$stage]
-    set div_sigma_t [expr {sqrt($div_sigma_t ** 2 + ($sigma / $slope) ** 2)}]
+    set div_sigma_t [expr {hypot($div_sigma_t, $sigma / $slope)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -65,7 +67,7 @@ proc edge_floor {sigma_t} {
     expr {(2 * $pi * $fref) ** 2 * 2.0 * $sigma_t ** 2 / $fref}
 }
 
-set reference_floor [expr {2.0 * 10.0 ** ($reference_l / 10.0) + [edge_floor [expr {$ref_sigma / $ref_slope}]]}]
+set reference_floor [expr {2.0 * 10.0 ** ($reference_l / 10.0) + [edge_floor $ref_sigma_t]}]
 set divider_floor [edge_floor $div_sigma_t]
 set duty [expr {$on_time / $tref}]
 

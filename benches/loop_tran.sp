@@ -56,10 +56,16 @@ rdone   done 0 1meg
 * Run
 * ----------------------------------------------------------------------------
 .tran 20p {tstop} uic
-.option method=gear
+.option method=trap reltol=5e-4
 
 .control
 set num_threads=1
+
+* ngspice drops trtol to 1 when XSPICE devices are present, which triples the
+* time points; 7 is its own default, and the VCO frequency then stays within
+* 0.25% of a run with a five times tighter reltol.
+set xtrtol=7
+
 save ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n vdd vsup#branch
 shell 'date +%s.%N > wall.txt'
 run

@@ -13,28 +13,36 @@ proc vco::oscillate {root band} {
     return [list $f [tank::amplitude $vdiff]]
 }
 
-# The band is found as the calibration finds it: from the MSB down, a bit is
-# kept while the band still oscillates at or above 2.5 GHz at 0.55 V. Q and
-# the loss come from that band's tank with the pair unbiased, F from the
-# biased pair's noise, and the power from the oscillation amplitude.
-proc vco::estimate {root kelvin} {
+# Band search as the calibration does it: from the MSB down, a bit is kept
+# while the band still runs at or above 2.5 GHz. oscillate is a command
+# prefix that takes a band and returns its frequency and amplitude. Returns
+# the band with its frequency and amplitude.
+proc vco::search {oscillate} {
     variable target
-    set boltzmann 1.380649e-23
-
     set band 0
     set found {}
     foreach bit {8 4 2 1} {
         set trial [expr {$band | $bit}]
-        lassign [vco::oscillate $root $trial] f amplitude
+        lassign [{*}$oscillate $trial] f amplitude
         if {$f >= $target} {
             set band $trial
             set found [list $f $amplitude]
         }
     }
     if {$found eq ""} {
-        set found [vco::oscillate $root 0]
+        set found [{*}$oscillate 0]
     }
-    lassign $found f0 amplitude
+    return [list $band {*}$found]
+}
+
+# Leeson parameters of the band that the search picks at vctrl 0.55 V: Q
+# and the loss from its tank with the pair unbiased, F from the biased pair's
+# noise, and the power from the oscillation amplitude.
+proc vco::estimate {root kelvin} {
+    variable target
+    set boltzmann 1.380649e-23
+
+    lassign [vco::search [list vco::oscillate $root]] band f0 amplitude
 
     runs::simulate $root vco_noise tank_ac {band 0}
     lassign [table::read tank.dat 4] bands freqs reals imags
