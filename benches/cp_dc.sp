@@ -54,14 +54,12 @@ while k < length(vout_v)
   let k = k + 1
 end
 
-* quick figures
-let match_pct = 200 * abs(dc1.iup - idn) / (dc1.iup + idn)
-let match_worst_pct = vecmax(match_pct)
+* least currents; the mismatch is the post script's
 let iup_min_ua = 1e6 * vecmin(dc1.iup)
 let idn_min_ua = 1e6 * vecmin(idn)
 if iup_min_ua > 0
   if idn_min_ua > 0
-    print match_worst_pct iup_min_ua idn_min_ua
+    print iup_min_ua idn_min_ua
   end
 end
 

@@ -1,0 +1,77 @@
+.. ---------------------------------------------------------------------------
+.. integration.rst  --  top level, logic, benches and budget notes
+.. ---------------------------------------------------------------------------
+
+Integration notes
+=================
+
+The top level ``spice/pll_core.spice`` joins the leaf cells as in the block
+diagram. The calibration logic runs in Icarus through d_cosim, and its six
+outputs reach the analog blocks through ``sg13g2_buf_2`` cells inside
+``pll_core``. The figures below come from the schematic netlists.
+
+1 Whole-loop run
+----------------
+
+``loop_tran`` starts with every node at 0 V on a 100 ns supply ramp, holds
+reset for 20 reference cycles and runs 220 cycles in all. The run of
+``signoff sim signoff/pll.toml loop_tran --corner tt`` gave the figures
+below.
+
+=====================  ===========
+figure                 tt
+=====================  ===========
+cal_cycles             74
+band chosen            6 (0110)
+hold_error_mv          -0.29
+first_error_ns         -0.147
+lock_cycles            71
+vctrl_v                0.530
+fout_mhz               2500.17
+power_mw               6.32
+spur_dbc               -73.0
+wall time (min)        29.9
+=====================  ===========
+
+2 Design failures
+-----------------
+
+2.1 Whole-loop run past its time-out
+    Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is
+    present, and the first deck also held reltol at 1e-4 with gear, so the
+    run at typical passed 60 minutes and was stopped. Fix: ``set
+    xtrtol=7`` in the deck and trapezoidal integration with reltol 5e-4.
+    Over a 400 ns slice the VCO frequency moved by 0.23% against a run with
+    reltol 1e-4, and the run at typical took 30 minutes.
+
+2.2 Band of the noise estimate chosen from the unbiased tank
+    Cause: with the pair switched off its gate capacitance leaves the tank,
+    which then resonates 14 to 26% above the running oscillator, so the
+    band nearest 2.5 GHz by resonance was band 15, which runs near 2.2 GHz.
+    Fix: the band is searched as the calibration searches it, from the
+    oscillation frequency of short transients, and Q and the loss are taken
+    from that band's tank.
+
+2.3 Noise factor read from a bias-network plateau
+    Cause: the pair's short-circuit noise current has a plateau from 1 to
+    10 MHz and a roll-off to its floor near 300 MHz. A fit over 1 kHz to
+    100 MHz took the plateau as the white floor and gave F = 24. Fix: the fit
+    uses the flicker region (up to 100 kHz) and the band from 0.4 to 1.6
+    times f0, where the tank folds the white noise down.
+
+2.4 Reference-buffer edge noise counted twice
+    Cause: with both inverters of ``refbuf`` at their switching point, the
+    first stage's noise reached the output through the second stage's gain
+    and gave 33 mV rms, or 2.5 ps an edge. Fix: each stage's input is held
+    at its own switching point, and the stage jitters add in quadrature.
+
+2.5 Integrated noise taken as a power
+    Cause: ngspice 45 reports ``onoise_total`` as an rms voltage, and the
+    first budget deck took its square root. Fix: the value is used as it
+    comes.
+
+2.6 d_cosim vector order
+    Cause: d_cosim maps the first node of a vector to its most significant
+    bit, so a deck that listed the logic inputs LSB first fed ``rst_n`` to
+    the reference clock pin. Fix: the vectors are written MSB first, as the
+    comment in ``loop_tran`` says.
