@@ -48,16 +48,20 @@ says so and the item stands in ``signoff/pending``.
        tail leaves under 0.1 V for both overdrives and the tail.
      - Costs gm margin and bias control at slow and cold.
      - PMOS pair cross-coupled through cap_cmim with rppd gate bias.
-     - ``vco_op`` prints the tail margin, core current and start-up time at
-       every corner.
+     - Project rows on ``vco_op`` at every corner: ``vco_tail_margin``
+       (50 mV or more above Vdsat), ``vco_core_current`` (within 15% of
+       3 mA) and ``vco_start`` (band 15 from rest). The crossings (ss,
+       1.08 V, -40 C is the cold corner; ff, 1.08 V, 85 C) are hand runs
+       listed in the VCO notes, not CI rows.
    * - DR-4
      - Short hold switches are nearly off passing 0.55 V from 1.08 V at ss
        and -40 C, so vctrl is near 0.2 V when the search starts.
      - Blocks ``cal_vctrl`` at cold from a cold start.
      - Long-channel NMOS (L of 1 um) beside each PMOS; ``loop_tran`` starts
        from 0 V on a supply ramp.
-     - ``hold_ron`` at every corner; ``loop_tran`` prints ``hold_error_mv``
-       over the cycle before the first count window.
+     - Project row ``hold_switch_ron`` (500 ohm or less) on ``hold_ron`` at
+       every corner; ``loop_tran`` prints ``hold_error_mv`` over the cycle
+       before the first count window.
    * - DR-5
      - The varactors pump a 5 GHz ripple of tens of mV onto vctrl, so a raw
        sample against a 5 mV band moves lock by 60 cycles or more.
@@ -106,3 +110,5 @@ says so and the item stands in ``signoff/pending``.
      - Blocks ``cal_vctrl`` for some counter phases, unseen by one run.
      - The per-side tuning of every band is gated, not only printed.
      - Project rows ``band_tune_down`` and ``band_tune_up`` at every corner.
+       The model, which must also vary the count window's phase against
+       ``div10``, is not built yet.
