@@ -14,24 +14,30 @@ outputs reach the analog blocks through ``sg13g2_buf_2`` cells inside
 ----------------
 
 ``loop_tran`` starts with every node at 0 V on a 100 ns supply ramp, holds
-reset for 20 reference cycles and runs 220 cycles in all. The run of
-``signoff sim signoff/pll.toml loop_tran --corner tt`` gave the figures
-below.
+reset for 20 reference cycles and runs 220 cycles in all. The typical column
+below is the run of ``signoff sim signoff/pll.toml loop_tran --corner tt``.
+The cold column is a hand run of the same deck with the cold corner's model
+sections, temperature and supply, measured by the same post script.
 
-=====================  ===========
-figure                 tt
-=====================  ===========
-cal_cycles             74
-band chosen            6 (0110)
-hold_error_mv          -0.29
-first_error_ns         -0.147
-lock_cycles            71
-vctrl_v                0.530
-fout_mhz               2500.17
-power_mw               6.32
-spur_dbc               -73.0
-wall time (min)        29.9
-=====================  ===========
+=====================  ===========  ===========
+figure                 tt           cold
+=====================  ===========  ===========
+cal_cycles             74           74
+band chosen            6 (0110)     7 (0111)
+hold_error_mv          -0.29        -0.90
+first_error_ns         -0.147       0.590
+lock_cycles            71           88
+vctrl_v                0.530        0.485
+fout_mhz               2500.17      2500.02
+power_mw               6.32         5.06
+spur_dbc               -73.0        -65.3
+wall time (min)        29.9         28.5
+=====================  ===========  ===========
+
+The bench's time-out follows from a timed slice. Ten reference cycles of the
+cold run, after the loop closed (cycles 200 to 210), took 80 s on one
+thread. Scaled to 220 cycles that is 29 minutes, and 1.5 times that gives
+the bench's ``minutes = 44``.
 
 2 Design failures
 -----------------

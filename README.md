@@ -48,7 +48,9 @@ run prints every row at every corner that the limits name.
 | cp_amp_pm | 45 deg or more | 74.8 to 83.4 deg | cp_stab, all four corners, schematic |
 | jitter | 3 ps or less at slow | 0.71 ps | budget, slow, model (loop arithmetic) on schematic block runs |
 
-The whole-loop run at typical took 30 minutes on one thread. Its first phase
+The whole-loop run at typical took 30 minutes on one thread. A hand run of
+the same deck at cold calibrated in 74 cycles to band 7, locked in 88
+cycles at 0.485 V and 2500.02 MHz, and took 28 minutes. Its first phase
 error after the divider restart was -0.15 ns. The budget's loop margin with
 the pump current, Kvco and control-input capacitance that it measures is
 58 deg at slow, and its largest terms are the pump (0.54 ps) and the
