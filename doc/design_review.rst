@@ -93,7 +93,9 @@ says so and the item stands in ``signoff/pending``.
      - Costs CI time; a time-out fails the run.
      - 220 cycles, only measured nodes saved, and the bench's ``minutes``
        set from a timed 10-cycle slice at cold.
-     - CI prints the wall time of ``loop_tran`` at each corner.
+     - Ten cycles at cold after the loop closed took 80 s, so the bench's
+       ``minutes`` is 44. CI prints the wall time of ``loop_tran`` at each
+       corner.
    * - DR-9
      - Smaller errors: one divide-by-5 in the power table, the noise factor
        form, the calibrated offsets in the lock estimate, and interacting
