@@ -34,6 +34,20 @@ spur_dbc               -73.0        -65.3
 wall time (min)        29.9         28.5
 =====================  ===========  ===========
 
+The CI run of ``signoff run signoff/pll.toml`` on a clean clone gave the
+whole-loop figures below at every corner.
+
+=====================  ===========  ===========  ===========  ===========
+figure                 tt           slow         cold         fast
+=====================  ===========  ===========  ===========  ===========
+cal_cycles             74           74           74           74
+vctrl_v                0.530        0.569        0.485        0.512
+lock_cycles            71           52           88           not locked
+fout_mhz               2500.167     2499.997     2500.017     2500.416
+spur_dbc               -73.0        -66.5        -65.3        -53.8
+wall time (min)        27.4         22.6         28.1         26.7
+=====================  ===========  ===========  ===========  ===========
+
 The bench's time-out follows from a timed slice. Ten reference cycles of the
 cold run, after the loop closed (cycles 200 to 210), took 80 s on one
 thread. Scaled to 220 cycles that is 29 minutes, and 1.5 times that gives
@@ -41,6 +55,16 @@ the bench's ``minutes = 44``.
 
 2 Design failures
 -----------------
+
+2.0 Loop not settled at fast
+    Cause: in the CI run at fast the phase error after the divider restart
+    swings from -0.84 ns to +0.23 ns and back over about 200 reference
+    cycles and is still 0.17 ns at the end, so the LO reads 2500.416 MHz,
+    outside its 0.25 MHz window. The per-period mean of vctrl jumps by 4 mV
+    within four cycles where the error changes sign, which points at the
+    charge that the pump delivers on the short pulses near lock rather than
+    at the linear loop. Fix: open; the row ``lo_freq`` stands in
+    ``signoff/pending`` with this figure.
 
 2.1 Whole-loop run past its time-out
     Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is

@@ -22,35 +22,41 @@ budget of each block's `.noise` spectrum.
 
 ## 2 Results
 
-The table below holds the figures measured so far. Every figure is from the
-schematic netlists with estimated wire loads (nothing is drawn yet) and names
-the run that made it: `signoff sim signoff/pll.toml BENCH --corner CORNER`
-during design, where the corner is typical (tt, 1.20 V, 27 C), slow (ss,
-1.08 V, 85 C), cold (ss, 1.08 V, -40 C) or fast (ff, 1.32 V, -40 C). The CI
-run prints every row at every corner that the limits name.
+The table below holds the figures of the CI run of `signoff run
+signoff/pll.toml` on a clean clone. Every figure is from the schematic
+netlists with estimated wire loads (nothing is drawn yet), except the jitter,
+which the budget's loop model computes from schematic block runs. Ranges
+cover the corners typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), cold
+(ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C) where the limits name them.
 
-| row | limit | figure | run |
+| row | limit | figure | bench, corners |
 |---|---|---|---|
-| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.17 MHz | loop_tran, tt, schematic |
-| cal_cycles | 80 cycles or fewer | 74 | loop_tran, tt, schematic |
-| cal_vctrl | 0.3 to 0.8 V | 0.530 V (band 6) | loop_tran, tt, schematic |
-| lock_cycles | 100 cycles or fewer | 71 | loop_tran, tt, schematic |
-| power | 12 mW or less | 6.32 mW | loop_tran, tt, schematic |
-| ref_spur (stretch) | -60 dBc or lower | -73.0 dBc | loop_tran, tt, schematic |
-| band_overlap | 2 or more | 2.66 to 2.80 | vco_bands, all four corners, schematic |
-| band_low | 2.40 GHz or lower | 2.200 to 2.217 GHz | vco_bands, all four corners, schematic |
-| band_high | 2.60 GHz or higher | 2.731 to 2.889 GHz | vco_bands, all four corners, schematic |
-| band_tune_down (project) | one spacing or more | 1.30 to 1.44 spacings | vco_bands, all four corners, schematic |
-| band_tune_up (project) | 31.25 MHz or more | 34.7 to 47.5 MHz | vco_bands, all four corners, schematic |
-| vco_noise | -108 dBc/Hz or lower at slow | -112.6 dBc/Hz | vco_noise, slow, schematic |
-| cp_mismatch | 5% or less | 0.046 to 0.075% | cp_dc, all four corners, schematic |
-| cp_mismatch_mc | 5% or less, 30 samples | 1.57% | cp_dc, tt, 30 mismatch samples, schematic |
-| cp_amp_pm | 45 deg or more | 74.8 to 83.4 deg | cp_stab, all four corners, schematic |
-| jitter | 3 ps or less at slow | 0.71 ps | budget, slow, model (loop arithmetic) on schematic block runs |
+| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.167 MHz | loop_tran, tt |
+| lo_freq | 2500 MHz within 0.25 MHz | 2499.997 to 2500.167 MHz; fast 2500.416 MHz, not met | loop_tran, all four |
+| cal_cycles | 80 cycles or fewer | 74 | loop_tran, all four |
+| cal_vctrl | 0.3 to 0.8 V | 0.485 to 0.569 V | loop_tran, all four |
+| lock_cycles | 100 cycles or fewer | 71 | loop_tran, tt |
+| power | 12 mW or less | 6.32 mW | loop_tran, tt |
+| ref_spur (stretch) | -60 dBc or lower | -73.0 to -65.3 dBc; fast -53.8 dBc | loop_tran, all four |
+| band_overlap | 2 or more | 2.66 to 2.80 | vco_bands, all four |
+| band_low | 2.40 GHz or lower | 2.200 to 2.217 GHz | vco_bands, all four |
+| band_high | 2.60 GHz or higher | 2.731 to 2.889 GHz | vco_bands, all four |
+| band_tune_down (project) | one spacing or more | 1.30 to 1.44 spacings | vco_bands, all four |
+| band_tune_up (project) | 31.25 MHz or more | 34.7 to 47.5 MHz | vco_bands, all four |
+| vco_noise | -108 dBc/Hz or lower | -112.6 dBc/Hz | vco_noise, slow |
+| cp_mismatch | 5% or less | 0.046 to 0.075% | cp_dc, all four |
+| cp_mismatch_mc | 5% or less, 30 samples | 1.57% worst | cp_dc, tt |
+| cp_amp_pm | 45 deg or more | 74.8 to 83.4 deg | cp_stab, all four |
+| jitter | 3 ps or less | 0.71 ps | budget, slow (model) |
+| vco_tail_margin (project) | 50 mV or more | 92 to 450 mV | vco_op, all four |
+| vco_core_current (project) | 2.55 to 3.45 mA | 2.78 to 3.31 mA | vco_op, all four |
+| hold_switch_ron (project) | 500 ohm or less | 56 to 304 ohm | hold_ron, all four |
+| pfd_reset_width (project) | 150 to 400 ps | 159 to 379 ps | pfd_reset, all four |
+| div_ratio_low, div_ratio_high (project) | 50 | 50.000 | div_range, all four |
 
-The whole-loop run at typical took 30 minutes on one thread. A hand run of
-the same deck at cold calibrated in 74 cycles to band 7, locked in 88
-cycles at 0.485 V and 2500.02 MHz, and took 28 minutes. Its first phase
+Each whole-loop run took 23 to 28 minutes on one thread in that CI run.
+At fast the loop had not settled by the end of the run, so `lo_freq` stands
+in `signoff/pending` with its figure. At typical the first phase
 error after the divider restart was -0.15 ns. The budget's loop margin with
 the pump current, Kvco and control-input capacitance that it measures is
 58 deg at slow, and its largest terms are the pump (0.54 ps) and the
