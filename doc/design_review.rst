@@ -30,7 +30,9 @@ says so and the item stands in ``signoff/pending``.
      - Blocks the loop margin at every corner.
      - Low-impedance filter: Icp 300 uA, R1 5.6 kohm, C1 0.6 pF, C2 85 pF,
        R2 1 kohm, C3 1.5 pF plus the control input.
-     - ``lpf_ac`` sweeps the filter with 0.5, 1 and 2 pF loads. ``budget``
+     - ``lpf_ac`` sweeps the filter with 0.5, 1 and 2 pF loads; it was run
+       by hand at the four corners and is not run in CI, because no row
+       uses it. ``budget``
        prints the margin from the Icp, Kvco, control-input capacitance and
        filter impedance that it simulates. The model's ``loop_pm`` at every
        corner is not built yet.
