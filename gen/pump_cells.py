@@ -41,20 +41,20 @@ CP = Cell(
             nmos("M16", "nt",    "ib",    "vss",   "2u",  "2u",         reason="tail, half of M1"),
             nmos("M17", "ntail", "ib",    "nt",    "20u", "0.5u", ng=2, reason="10 uA tail"),
             nmos("M18", "na",    "sense", "ntail", "4u",  "1u",         reason="L 1u, low VTN for 0.45 V input"),
-            nmos("M19", "nb",    "out",   "ntail", "4u",  "1u"),
-            pmos("M20", "na",    "na",    "vdd",   "4u",  "1u"),
+            nmos("M19", "nb",    "out",   "ntail", "4u",  "1u",         reason="matches M18"),
+            pmos("M20", "na",    "na",    "vdd",   "4u",  "1u",         reason="L 1u mirror, 5 uA at low overdrive"),
             pmos("M21", "vbn",   "na",    "vdd",   "4u",  "1u",         reason="sources M18 current into vbn"),
-            pmos("M22", "nb",    "nb",    "vdd",   "4u",  "1u"),
+            pmos("M22", "nb",    "nb",    "vdd",   "4u",  "1u",         reason="matches M20"),
             pmos("M23", "nc",    "nb",    "vdd",   "4u",  "1u",         reason="folds M19 current down"),
-            nmos("M24", "nc",    "nc",    "vss",   "2u",  "1u"),
+            nmos("M24", "nc",    "nc",    "vss",   "2u",  "1u",         reason="L 1u mirror for 5 uA"),
             nmos("M25", "vbn",   "nc",    "vss",   "2u",  "1u",         reason="sinks M19 current from vbn"),
         ]),
         ("amplifier PMOS pair", [
             pmos("M26", "ptail", "vbp",   "vdd",   "16u", "2u", reason="10 uA tail"),
             pmos("M27", "pc",    "sense", "ptail", "8u",  "1u", reason="works below 0.5 V input"),
-            pmos("M28", "vbn",   "out",   "ptail", "8u",  "1u"),
-            nmos("M29", "pc",    "pc",    "vss",   "2u",  "1u"),
-            nmos("M30", "vbn",   "pc",    "vss",   "2u",  "1u"),
+            pmos("M28", "vbn",   "out",   "ptail", "8u",  "1u", reason="matches M27"),
+            nmos("M29", "pc",    "pc",    "vss",   "2u",  "1u", reason="L 1u mirror for 5 uA"),
+            nmos("M30", "vbn",   "pc",    "vss",   "2u",  "1u", reason="folds M27 current into vbn"),
         ]),
         ("compensation", [
             rppd("R2", "vbn",    "miller",  "1e-6",  "19.1e-6", reason="5k puts the Miller zero in the left half-plane"),
@@ -64,7 +64,7 @@ CP = Cell(
             wire("Cw1", "out",   "vss", "20f", reason="100 um to the filter"),
             wire("Cw2", "vbn",   "vss", "15f", reason="across both sinks and the amplifier"),
             wire("Cw3", "vbp",   "vss", "15f", reason="across both up sources"),
-            wire("Cw4", "dummy", "vss", "5f"),
+            wire("Cw4", "dummy", "vss", "5f",  reason="short net between the steering pairs"),
         ]),
     ],
 )
@@ -109,7 +109,7 @@ VHOLD = Cell(
     groups=[
         ("hold complement", [
             pmos("M1", "holdb", "hold", "vdd", "4u", "0.13u", ng=2, reason="drives 0.2 pF of PMOS gates"),
-            nmos("M2", "holdb", "hold", "vss", "2u", "0.13u"),
+            nmos("M2", "holdb", "hold", "vss", "2u", "0.13u", reason="half of M1, the usual P to N ratio"),
         ]),
         ("vctrl switch", [
             nmos("M3", "vcal",  "hold",  "vctrl", "60u", "1u",    ng=12, reason="L 1u for its low VTN at ss -40 C"),

@@ -56,16 +56,6 @@ the bench's ``minutes = 44``.
 2 Design failures
 -----------------
 
-2.0 Loop not settled at fast
-    Cause: in the CI run at fast the phase error after the divider restart
-    swings from -0.84 ns to +0.23 ns and back over about 200 reference
-    cycles and is still 0.17 ns at the end, so the LO reads 2500.416 MHz,
-    outside its 0.25 MHz window. The per-period mean of vctrl jumps by 4 mV
-    within four cycles where the error changes sign, which points at the
-    charge that the pump delivers on the short pulses near lock rather than
-    at the linear loop. Fix: open; the row ``lo_freq`` stands in
-    ``signoff/pending`` with this figure.
-
 2.1 Whole-loop run past its time-out
     Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is
     present, and the first deck also held reltol at 1e-4 with gear, so the
@@ -105,3 +95,13 @@ the bench's ``minutes = 44``.
     bit, so a deck that listed the logic inputs LSB first fed ``rst_n`` to
     the reference clock pin. Fix: the vectors are written MSB first, as the
     comment in ``loop_tran`` says.
+
+2.7 Loop not settled at fast
+    Cause: in the CI run at fast the phase error after the divider restart
+    swings from -0.84 ns to +0.23 ns and back over about 200 reference
+    cycles and is still 0.17 ns at the end, so the LO reads 2500.416 MHz,
+    outside its 0.25 MHz window. The per-period mean of vctrl jumps by 4 mV
+    within four cycles where the error changes sign, which points at the
+    charge that the pump delivers on the short pulses near lock rather than
+    at the linear loop. Fix: open; the row ``lo_freq`` stands in
+    ``signoff/pending`` with this figure.

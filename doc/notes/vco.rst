@@ -148,11 +148,11 @@ The gm margin in band 15 is (gm_n + gm_p) Rp / 2, with gm from the
 operating point and Rp from tank_ac at 2.19 GHz, where that band
 oscillates. It is 3.2 at tt, 2.6 at slow, 3.3 at cold and 4.0 at fast.
 
-The vco_noise command gives -112.7 dBc/Hz at 1 MHz at the slow corner
-(band 15, Q 8.3, Rp 267 ohm, F 4.95, 1/f corner 3.2 MHz, 0.68 V peak), and
--113.1, -114.2 and -113.3 dBc/Hz at tt, cold and fast. The 1/f term is
-the largest, and the PMOS pair leads it, ahead of the NMOS
-pair and RG1 and RG2.
+In the CI run of ``signoff run signoff/pll.toml`` the vco_noise command gives
+-112.6 dBc/Hz at 1 MHz at the slow corner, in band 6, which oscillates at
+2.537 GHz (tank Q 9.6 and Rp 364 ohm with the pair off, F 6.3, 1/f corner
+3.2 MHz, 0.78 V peak). The 1/f term is the largest, and the PMOS pair leads
+it, ahead of the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
 
 5 Testbenches
 -------------
@@ -178,10 +178,10 @@ selects the Sparse solver. A single rppd was checked to give 4kT/R in
 ``.noise``. amp_tran writes the last 5 ns of a 60 ns run.
 
 Note that the pair-off tank resonates 14% (band 15) to 26% (band 0) above
-the oscillation frequency, because the pair's gate capacitance is much lower with the pair
-off. The band whose pair-off resonance lies nearest 2.5 GHz (band 15 at
-slow) therefore oscillates near 2.2 GHz. Taking the band from bands.dat
-would be closer to the oscillator that the loop uses.
+the oscillation frequency, because the pair's gate capacitance is much lower
+with the pair off. The command therefore picks its band as the calibration
+does, from the oscillation frequency of amp_tran runs, and takes Q and Rp
+from that band's pair-off tank, which resonates above f0.
 
 6 Design failures
 -----------------
@@ -239,7 +239,8 @@ gate bias cannot exceed vdd, so Kvco falls near 0.8 V at slow and cold.
 
 With L = 0.13 um pairs the 1/f corner of the pair noise was 12 MHz, and the
 estimate was -108.9 dBc/Hz at slow, at the limit. Pairs at L = 0.4 um give
-3.2 MHz and -112.7 dBc/Hz. The larger gates took most of the fixed tank
+3.2 MHz and -112.7 dBc/Hz (both in band 15, before the command searched its
+band). The larger gates took most of the fixed tank
 capacitance.
 
 6.8 Control load above 2 pF

@@ -57,9 +57,9 @@ cover the corners typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), cold
 Each whole-loop run took 23 to 28 minutes on one thread in that CI run.
 At fast the loop had not settled by the end of the run, so `lo_freq` stands
 in `signoff/pending` with its figure. At typical the first phase
-error after the divider restart was -0.15 ns. The budget's loop margin with
-the pump current, Kvco and control-input capacitance that it measures is
-58 deg at slow, and its largest terms are the pump (0.54 ps) and the
+error after the divider restart was -0.15 ns. In the same run the budget's
+loop model, with the pump current, Kvco and control-input capacitance that
+it simulates, gives a margin of 58 deg at slow, and its largest terms are the pump (0.54 ps) and the
 reference path (0.28 ps). The model rows, the logic bench and flow, the
 layout and the planted faults are not built yet and stand in
 `signoff/pending`.
