@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 RTL        := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all netlist schematics rtl test lock check clean
+.PHONY: all netlist rtl test lock check clean
 
 all: netlist rtl
 
@@ -30,14 +30,6 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
-
-# The leaf schematics and the band bench are generated from the device lists
-# in gen/ and committed; this target writes them again after an edit there.
-schematics:
-	python3 -B gen/vco_cells.py
-	python3 -B gen/pump_cells.py
-	python3 -B gen/div_cells.py
-	python3 -B gen/vco_bands.py
 
 # ----------------------------------------------------------------------------
 # Calibration logic for d_cosim

@@ -83,15 +83,13 @@ Icarus Verilog, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
 | `make lock` | builds the netlists and the logic, then runs the whole loop at typical and prints its figures |
 | `make check` | the test command: builds everything, runs the tcltest suites, then `signoff run signoff/pll.toml` |
 | `make test` | the tcltest suites alone |
-| `make schematics` | writes the leaf schematics and the band bench again from `gen/` |
 | `.ci/run` | CI: installs what it needs, runs `make check`, prints the open items, the whole-loop wall time and one count line |
 
 ## 5 Files
 
 | folder | content |
 |---|---|
-| `cells/` | leaf schematics (xschem), generated from the device lists in `gen/` |
-| `gen/` | device lists with each size's reason, and the schematic writer |
+| `cells/` | leaf schematics (xschem), the sources of every analog cell |
 | `spice/` | the top level `pll_core.spice` |
 | `rtl/` | `cal_ctrl.sv` and its d_cosim wrapper |
 | `benches/` | ngspice decks, their Tcl post scripts, and the command benches `vco_noise` and `budget` |
