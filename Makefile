@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 RTL        := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all netlist rtl test lock check clean
+.PHONY: all netlist rtl test lock check loop-accuracy clean
 
 all: netlist rtl
 
@@ -51,6 +51,14 @@ lock: all
 
 check: all test
 	signoff run signoff/pll.toml
+
+# ----------------------------------------------------------------------------
+# Longer runs outside CI
+# ----------------------------------------------------------------------------
+# loop_tran at typical as CI runs it, then again with gear, reltol 1e-4 and a
+# 10 ps step limit; the table goes to build/loop_accuracy.txt.
+loop-accuracy: lock
+	tclsh benches/loop_accuracy.tcl | tee $(BUILD)/loop_accuracy.txt
 
 clean:
 	rm -rf $(BUILD)

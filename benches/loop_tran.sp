@@ -10,6 +10,8 @@
 .param reset   = 20
 .param tstop   = {cycles * tref}
 .param tramp   = 100n
+.param accurate = 0
+.csparam accurate = {accurate}
 
 * ----------------------------------------------------------------------------
 * Supply, reference and bias
@@ -57,6 +59,7 @@ rdone   done 0 1meg
 * ----------------------------------------------------------------------------
 .tran 20p {tstop} uic
 .option method=trap reltol=5e-4
+.csparam tstop = {tstop}
 
 .control
 set num_threads=1
@@ -68,7 +71,14 @@ set xtrtol=7
 
 save ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n vdd vsup#branch
 shell 'date +%s.%N > wall.txt'
-run
+
+* make loop-accuracy: the same run with gear, reltol 1e-4 and a 10 ps step limit
+if accurate > 0
+  option method=gear reltol=1e-4
+  tran 20p $&tstop 0 10p uic
+else
+  run
+end
 shell 'date +%s.%N >> wall.txt'
 
 * supply power over the last 20 reference cycles
