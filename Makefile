@@ -14,7 +14,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/cells/%.spice,$(SCHEMATICS))
 RTL        := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all netlist rtl test lock check loop-accuracy clean
+.PHONY: all netlist rtl test lock check loop-accuracy crossings clean
 
 all: netlist rtl
 
@@ -59,6 +59,10 @@ check: all test
 # 10 ps step limit; the table goes to build/loop_accuracy.txt.
 loop-accuracy: lock
 	tclsh benches/loop_accuracy.tcl | tee $(BUILD)/loop_accuracy.txt
+
+# every bench but loop_tran at the corner crossings; table in build/crossings.txt
+crossings: all
+	tclsh benches/crossings.tcl | tee $(BUILD)/crossings.txt
 
 clean:
 	rm -rf $(BUILD)
