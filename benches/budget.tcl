@@ -2,14 +2,13 @@
 # budget.tcl  --  superposed phase-noise budget and integrated jitter
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {table measure leeson tank runs vco loop jitter} {
+foreach file {table measure leeson tank runs vco bands loop noise jitter} {
     source [file join $root tcl $file.tcl]
 }
 
 runs::require {SIGNOFF_DIR SIGNOFF_TEMP}
 cd $env(SIGNOFF_DIR)
 set kelvin [expr {273.15 + $env(SIGNOFF_TEMP)}]
-set pi [expr {acos(-1)}]
 
 set fref         50e6
 set tref         [expr {1.0 / $fref}]
@@ -25,12 +24,12 @@ set high         1e7
 set vco [vco::estimate $root $kelvin]
 set band [dict get $vco band]
 
+# Kvco at the vctrl where the band passes 2.5 GHz, from a settled curve
 set text [runs::simulate $root budget vco_tune [list band $band]]
-set kvco [expr {([runs::value $text f_high] - [runs::value $text f_low]) / 0.1}]
 set cin [runs::value $text cin_f]
-if {$kvco <= 0} {
-    error "budget: Kvco is not positive ($kvco Hz/V)"
-}
+lassign [table::read tune.dat 2] tune_vctrls tune_freqs
+set tuning [bands::tuning $tune_vctrls $tune_freqs]
+set kvco [dict get $tuning kvco]
 
 set text [runs::simulate $root budget cp_noise]
 set icp [expr {0.5 * ([runs::value $text icp_up] + [runs::value $text icp_down])}]
@@ -44,47 +43,22 @@ lassign [table::read lpf_z.dat 3] freqs z_real z_imag
 lassign [table::read lpf_noise.dat 2] r_freqs r_density
 
 set text [runs::simulate $root budget refbuf_noise]
-set ref_sigma_t 0.0
-foreach stage {first second} {
-    set ref_sigma_t [expr {hypot($ref_sigma_t, [runs::value $text sigma_v_$stage] / [runs::value $text slope_$stage])}]
-}
+set ref_sigma_t [noise::edge_sigma \
+        [list [runs::value $text sigma_v_first] [runs::value $text sigma_v_second]] \
+        [list [runs::value $text slope_first] [runs::value $text slope_second]]]
 
 set text [runs::simulate $root budget div_noise]
-set div_sigma_t 0.0
-foreach {name stage} {div2 div2 cml2cmos cml2cmos div5 div5a div5 div5b} {
-    set sigma [runs::value $text sigma_v_$stage]
-    set slope [runs::value $text slope_$stage]
-    set div_sigma_t [expr {hypot($div_sigma_t, $sigma / $slope)}]
-}
+set stages {div2 cml2cmos div5a div5b}
+set div_sigma_t [noise::edge_sigma \
+        [lmap stage $stages {runs::value $text sigma_v_$stage}] \
+        [lmap stage $stages {runs::value $text slope_$stage}]]
 
 # ----------------------------------------------------------------------------
-# Sources, as one-sided phase spectra in rad^2/Hz
+# Sources
 # ----------------------------------------------------------------------------
-# Edge noise is sampled once a reference period, so the integrated voltage
-# noise at the switching point over the slope gives a white phase floor.
-proc edge_floor {sigma_t} {
-    global pi fref
-    expr {(2 * $pi * $fref) ** 2 * 2.0 * $sigma_t ** 2 / $fref}
-}
-
-set reference_floor [expr {2.0 * 10.0 ** ($reference_l / 10.0) + [edge_floor $ref_sigma_t]}]
-set divider_floor [edge_floor $div_sigma_t]
-set duty [expr {$on_time / $tref}]
-
-proc interpolate {xs ys x} {
-    set previous {}
-    foreach xi $xs yi $ys {
-        if {$xi >= $x} {
-            if {$previous eq ""} {
-                return $yi
-            }
-            lassign $previous x0 y0
-            return [expr {exp(log($y0) + (log($yi) - log($y0)) * (log($x) - log($x0)) / (log($xi) - log($x0)))}]
-        }
-        set previous [list $xi $yi]
-    }
-    error "budget: $x lies beyond the data"
-}
+set reference_floor [noise::reference_floor $reference_l $ref_sigma_t $fref]
+set divider_floor [noise::edge_floor $div_sigma_t $fref]
+set duty [noise::duty $on_time $tref]
 
 # ----------------------------------------------------------------------------
 # Superposition through the loop
@@ -103,21 +77,20 @@ foreach f $freqs zr $z_real zi $z_imag {
     lappend gains $gain
     lassign [loop::weights $divide $gain] closed open
 
-    set pump_density [interpolate $cp_freqs $cp_density $f]
-    set resistor_density [interpolate $r_freqs $r_density $f]
-    set terms [dict create \
-        reference [expr {$closed * $reference_floor}] \
-        divider   [expr {$closed * $divider_floor}] \
-        pump      [expr {$closed * (2 * $pi / $icp) ** 2 * $pump_density ** 2 * $duty}] \
-        vco       [expr {$open * 2.0 * 10.0 ** ([vco::dbc $vco $kelvin $f] / 10.0)}] \
-        resistors [expr {$open * ($kvco / $f) ** 2 * $resistor_density ** 2}]]
+    set sources [dict create \
+        reference  $reference_floor \
+        divider    $divider_floor \
+        pump       [noise::pump $icp [noise::interpolate $cp_freqs $cp_density $f] $duty] \
+        vco        [noise::from_dbc [vco::dbc $vco $kelvin $f]] \
+        resistors  [noise::resistors $kvco $f [noise::interpolate $r_freqs $r_density $f]]]
+    set terms [noise::terms $closed $open $sources]
     set total 0.0
     dict for {name value} $terms {
-        lappend part($name) [expr {10.0 * log10($value / 2.0)}]
+        lappend part($name) [noise::to_dbc $value]
         set total [expr {$total + $value}]
     }
     lappend offsets $f
-    lappend totals [expr {10.0 * log10($total / 2.0)}]
+    lappend totals [noise::to_dbc $total]
 }
 
 # ----------------------------------------------------------------------------
@@ -135,15 +108,23 @@ puts [format "jitter_ps = %.6g" [expr {1e12 * [jitter::rms $offsets $totals $car
 foreach name {reference divider pump vco resistors} {
     puts [format "jitter_%s_ps = %.6g" $name [expr {1e12 * [jitter::rms $offsets $part($name) $carrier $low $high]}]]
 }
-set at_1mhz [interpolate $offsets [lmap value $totals {expr {10.0 ** ($value / 10.0)}}] 1e6]
+set at_1mhz [noise::interpolate $offsets [lmap value $totals {expr {10.0 ** ($value / 10.0)}}] 1e6]
 puts [format "pn_1mhz_dbc = %.6g" [expr {10.0 * log10($at_1mhz)}]]
 foreach {name value} [list \
         pm_deg          [dict get $margin pm_deg] \
         crossover_mhz   [expr {[dict get $margin crossover_hz] / 1e6}] \
         icp_ua          [expr {$icp * 1e6}] \
         kvco_mhz_v      [expr {$kvco / 1e6}] \
+        kvco_vctrl_v    [dict get $tuning vctrl] \
+        kvco_max_mhz_v  [expr {[dict get $tuning kvco_max] / 1e6}] \
         cin_pf          [expr {$cin * 1e12}] \
         pump_on_ps      [expr {$on_time * 1e12}] \
         vco_band        $band] {
     puts [format "%s = %.6g" $name $value]
+}
+
+# The VCO term's Q holds only near the biased tank's resonance
+if {[catch {tank::check_offset [dict get $vco f0] [dict get $vco resonance]} message]} {
+    puts stderr "budget: $message"
+    exit 1
 }

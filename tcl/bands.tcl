@@ -25,6 +25,54 @@ proc bands::at {curve v} {
     error "bands: vctrl $v lies outside the swept range"
 }
 
+# Points of a curve {{vctrl f} ...} where it passes frequency f, each as
+# {vctrl slope} with the slope of the segment that holds it.
+proc bands::crossings {curve f} {
+    set found {}
+    set previous {}
+    foreach point $curve {
+        if {$previous ne ""} {
+            lassign $previous v0 f0
+            lassign $point v1 f1
+            if {($f0 - $f) * ($f1 - $f) <= 0 && $f1 != $f0} {
+                lappend found [list [expr {$v0 + ($f - $f0) * ($v1 - $v0) / ($f1 - $f0)}] \
+                        [expr {($f1 - $f0) / ($v1 - $v0)}]]
+            }
+        }
+        set previous $point
+    }
+    return $found
+}
+
+# Tuning of one band from columns vctrl and f, swept from vlow to vhigh: the
+# vctrl where it passes the target with the local Kvco there (Hz/V), and the
+# steepest local Kvco of the band.
+proc bands::tuning {vctrl_column freq_column} {
+    variable vlow
+    variable vhigh
+    variable target
+    set curves [bands::curves [lrepeat [llength $vctrl_column] 0] $vctrl_column $freq_column 1]
+    set curve [dict get $curves 0]
+    set steepest 0.0
+    set previous {}
+    foreach point $curve {
+        if {$previous ne ""} {
+            set slope [expr {([lindex $point 1] - [lindex $previous 1]) / ([lindex $point 0] - [lindex $previous 0])}]
+            if {$slope <= 0} {
+                error "bands: the band does not rise with vctrl at [lindex $point 0] V"
+            }
+            set steepest [expr {max($steepest, $slope)}]
+        }
+        set previous $point
+    }
+    set crossings [bands::crossings $curve $target]
+    if {[llength $crossings] == 0} {
+        error "bands: the band does not pass [expr {$target / 1e9}] GHz between $vlow and $vhigh V"
+    }
+    lassign [lindex $crossings 0] vctrl kvco
+    return [dict create vctrl $vctrl kvco $kvco kvco_max $steepest]
+}
+
 # Curves by band from columns band, vctrl, f. Every band of 0 .. count-1 must
 # be swept from vlow to vhigh.
 proc bands::curves {band_column vctrl_column freq_column {count 16}} {
@@ -103,18 +151,10 @@ proc bands::figures {curves} {
         }
 
         # Local slope where the curve passes the target
-        set previous {}
-        foreach point $curve {
-            if {$previous ne ""} {
-                lassign $previous v0 f0
-                lassign $point v1 f1
-                if {($f0 - $target) * ($f1 - $target) <= 0 && $f1 != $f0} {
-                    set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
-                    set kvco_max [expr {max($kvco_max, $slope)}]
-                    set kvco_min [expr {min($kvco_min, $slope)}]
-                }
-            }
-            set previous $point
+        foreach crossing [bands::crossings $curve $target] {
+            set slope [lindex $crossing 1]
+            set kvco_max [expr {max($kvco_max, $slope)}]
+            set kvco_min [expr {min($kvco_min, $slope)}]
         }
     }
     if {$kvco_max == 0.0} {

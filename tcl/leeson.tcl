@@ -2,8 +2,9 @@
 # leeson.tcl  --  power-law noise fit and the Leeson VCO estimate
 # ----------------------------------------------------------------------------
 namespace eval leeson {
-    variable boltzmann 1.380649e-23
-    variable minimum_points 8
+    variable boltzmann       1.380649e-23
+    variable minimum_points  8
+    variable worst_db_limit  6.0
 }
 
 # ----------------------------------------------------------------------------
@@ -67,9 +68,11 @@ proc leeson::least_squares {columns target} {
 # ----------------------------------------------------------------------------
 # Fits S(f) = k3/f^3 + k2/f^2 + k1/f + k0 with every k >= 0, minimising the
 # relative error. Every subset of terms is solved, and the best one whose
-# terms are all non-negative is kept, which is exact for four unknowns.
+# terms are all non-negative is kept, which is exact for four unknowns. The
+# fit fails where any point lies more than worst_db_limit from it.
 proc leeson::fit {freqs values} {
     variable minimum_points
+    variable worst_db_limit
     set count [llength $freqs]
     if {$count != [llength $values]} {
         error "leeson: frequency and value columns differ in length ($count and [llength $values])"
@@ -161,6 +164,33 @@ proc leeson::fit {freqs values} {
         dict set result $name [expr {$value / $scale}]
     }
     dict set result rms_relative_error [expr {sqrt($best_residual / $count)}]
+
+    # Deviation in dB
+    # A measured spectrum misses a power-law fit by a few dB at single points,
+    # while one that the four terms cannot represent (reversed or shuffled)
+    # misses by tens of dB. The bound is in dB because a relative rms error
+    # does not separate the two.
+    set worst 0.0
+    set worst_freq 0.0
+    set sum 0.0
+    foreach f $freqs s $values {
+        set model [leeson::evaluate $result $f]
+        if {$model <= 0} {
+            error "leeson: the fit is zero at $f Hz, so it cannot represent the spectrum"
+        }
+        set deviation [expr {10.0 * log10($model / $s)}]
+        set sum [expr {$sum + $deviation ** 2}]
+        if {abs($deviation) > $worst} {
+            set worst [expr {abs($deviation)}]
+            set worst_freq $f
+        }
+    }
+    dict set result worst_db $worst
+    dict set result rms_db [expr {sqrt($sum / $count)}]
+    if {$worst > $worst_db_limit} {
+        error [format "leeson: the fit misses the spectrum by %.1f dB at %.4g Hz, more than %.1f dB,\
+                so the spectrum is not of the form k3/f^3 + k2/f^2 + k1/f + k0" $worst $worst_freq $worst_db_limit]
+    }
     return $result
 }
 

@@ -104,4 +104,48 @@ test bands-11 {no band at 2.5 GHz fails} -body {
     figures_of [table_of {} $centres]
 } -returnCodes error -match glob -result {*no band passes*}
 
+# ----------------------------------------------------------------------------
+# Tuning of one band
+# ----------------------------------------------------------------------------
+# One band from 2.445 GHz at 0.30 V, rising by the given slope (MHz/V) in
+# each 50 mV segment.
+proc band_of {slopes {start 2.445e9}} {
+    set vctrls {0.30}
+    set freqs [list $start]
+    set f $start
+    set step 0
+    foreach slope $slopes {
+        incr step
+        set f [expr {$f + $slope * 1e6 * 0.05}]
+        lappend vctrls [expr {0.30 + 0.05 * $step}]
+        lappend freqs $f
+    }
+    return [list $vctrls $freqs]
+}
+
+# 2.4925 GHz at 0.55 V and 250 MHz/V up to 0.60 V, so 2.5 GHz at 0.58 V.
+test tuning-1 {local Kvco where the band passes 2.5 GHz} -body {
+    set tuning [bands::tuning {*}[band_of {150 150 200 200 250 250 300 250 200 150}]]
+    list [near [dict get $tuning vctrl] 0.58 1e-9] [near [dict get $tuning kvco] 250e6 1e-3] \
+        [near [dict get $tuning kvco_max] 300e6 1e-3]
+} -result {1 1 1}
+
+test tuning-2 {the steepest segment early is found too} -body {
+    set tuning [bands::tuning {*}[band_of {300 150 200 200 250 250 250 250 200 150} 2.4375e9]]
+    list [near [dict get $tuning vctrl] 0.58 1e-9] [near [dict get $tuning kvco_max] 300e6 1e-3]
+} -result {1 1}
+
+test tuning-3 {a band that misses 2.5 GHz fails} -body {
+    bands::tuning {*}[band_of {150 150 200 200 250 250 300 250 200 150} 2.3e9]
+} -returnCodes error -match glob -result {*does not pass 2.5 GHz*}
+
+test tuning-4 {a band that falls at one step fails} -body {
+    bands::tuning {*}[band_of {150 150 200 -200 250 250 300 250 200 150}]
+} -returnCodes error -match glob -result {*does not rise with vctrl at 0.5 V}
+
+test tuning-5 {a curve short of 0.80 V fails} -body {
+    lassign [band_of {150 150 200 200 250 250 300 250 200 150}] vctrls freqs
+    bands::tuning [lrange $vctrls 0 end-1] [lrange $freqs 0 end-1]
+} -returnCodes error -match glob -result {*not swept from 0.30 to 0.80 V}
+
 cleanupTests

@@ -114,6 +114,44 @@ test fit-11 {columns of unequal length fail} -body {
     leeson::fit $freqs [lrange $values 1 end]
 } -returnCodes error -match glob -result {*differ in length*}
 
+# Garbled spectra: the synthetic values reversed and shuffled. Each misses
+# its best fit by about 119 dB at its worst point.
+test fit-12 {the reversed synthetic spectrum fails} -body {
+    lassign [synthetic] freqs values
+    leeson::fit $freqs [lreverse $values]
+} -returnCodes error -match glob -result {*the fit misses the spectrum by * dB*not of the form*}
+
+test fit-13 {the shuffled synthetic spectrum fails} -body {
+    lassign [synthetic] freqs values
+    expr {srand(11)}
+    for {set index [expr {[llength $values] - 1}]} {$index > 0} {incr index -1} {
+        set other [expr {int(rand() * ($index + 1))}]
+        set swap [lindex $values $index]
+        lset values $index [lindex $values $other]
+        lset values $other $swap
+    }
+    leeson::fit $freqs $values
+} -returnCodes error -match glob -result {*the fit misses the spectrum by * dB*}
+
+# Single points 3 dB up at 4 kHz, 2.5 dB down at 1.26 MHz and 3.5 dB up at
+# 50 MHz, as a measured spectrum has them. The worst point misses by 3.4 dB.
+test fit-14 {single points a few dB off pass} -body {
+    lassign [synthetic] freqs values
+    foreach {index db} {6 3.0 31 -2.5 47 3.5} {
+        lset values $index [expr {[lindex $values $index] * 10.0 ** ($db / 10.0)}]
+    }
+    set fit [leeson::fit $freqs $values]
+    list [within [dict get $fit k3] 1e6 0.10] [within [dict get $fit k2] 10.0 0.10] \
+        [within [dict get $fit k0] 1e-15 0.10] [expr {[dict get $fit worst_db] < 4.0}]
+} -result {1 1 1 1}
+
+test fit-15 {the worst point is reported in dB} -body {
+    lassign [synthetic] freqs values
+    lset values 30 [expr {[lindex $values 30] * 2.0}]
+    set fit [leeson::fit $freqs $values]
+    expr {[dict get $fit worst_db] > 2.0 && [dict get $fit worst_db] < 3.02}
+} -result 1
+
 # ----------------------------------------------------------------------------
 # VCO estimate
 # ----------------------------------------------------------------------------

@@ -1,8 +1,8 @@
-* vco_noise: tank impedance of every band
+* vco_noise: tank impedance with the pair held off
 * ----------------------------------------------------------------------------
 * tank_ac.sp  --  differential tank impedance, pair held off
 * ----------------------------------------------------------------------------
-* tank.dat columns: band f_hz re_ohm im_ohm (vctrl 0.55 V, 1.5 to 4.0 GHz)
+* tank.dat columns: f_hz re_ohm im_ohm (band {band}, vctrl 0.55 V)
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -22,13 +22,15 @@ vhold   xcore.tail  vss  0
 * Control and band
 * ----------------------------------------------------------------------------
 vctl    vcs   0     0.55
-rctl    vcs   vctrl 1k
-cctl    vctrl 0     1.5p
-.param  code=0
-vb0     b0    0     {vdd * (floor(code / 1) % 2)}
-vb1     b1    0     {vdd * (floor(code / 2) % 2)}
-vb2     b2    0     {vdd * (floor(code / 4) % 2)}
-vb3     b3    0     {vdd * (floor(code / 8) % 2)}
+rctl    vcs   vctrl 200
+vb0     bd0   0     {vdd * (floor(band / 1) % 2)}
+vb1     bd1   0     {vdd * (floor(band / 2) % 2)}
+vb2     bd2   0     {vdd * (floor(band / 4) % 2)}
+vb3     bd3   0     {vdd * (floor(band / 8) % 2)}
+rb0     bd0   b0    300
+rb1     bd1   b1    300
+rb2     bd2   b2    300
+rb3     bd3   b3    300
 
 * ----------------------------------------------------------------------------
 * Tank and buffer load
@@ -46,25 +48,12 @@ itest   outn  outp  dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
 shell rm -f tank.dat
-
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
-  ac lin 1251 1.5g 4.0g
-
-  let zre = real(v(outp) - v(outn))
-  let zim = imag(v(outp) - v(outn))
-  let freq = real(frequency)
-  let k = 0
-  while k < length(freq)
-    let fk = freq[k]
-    let rk = zre[k]
-    let ik = zim[k]
-    echo "$code $&fk $&rk $&ik" >> tank.dat
-    let k = k + 1
-  end
-  destroy all
-end
+op
+ac lin 1251 1.5g 4.0g
+let zre = real(v(outp) - v(outn))
+let zim = imag(v(outp) - v(outn))
+wrdata tank.dat zre zim
 .endc
 .end
