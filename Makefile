@@ -49,8 +49,13 @@ test:
 lock: all
 	signoff sim signoff/pll.toml loop_tran --corner tt
 
-check: all test
-	signoff run signoff/pll.toml
+# Both configurations run even when the first fails, so CI reports both.
+CONFIGS    := signoff/pll.toml signoff/vco_core.toml
+
+check: all layout test
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Longer runs outside CI
@@ -66,3 +71,31 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Drawn VCO core
+# ----------------------------------------------------------------------------
+# Magic draws the core, EXTBlock is added over its poly resistors, signoff
+# extracts and matches it, and the fingers of each device are merged for
+# simulation.  The last step prints the wiring capacitance on the tank nets.
+# A mismatch leaves no extracted netlist and is reported, not stopped on, so
+# that the lvs check of the sign-off run judges a layout fault.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: $(BUILD)/cells/vco_core.spice $(BUILD)/cells/vco_buf.spice $(BUILD)/cells/vco_ind.spice
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/vco_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl $(BUILD)/layout \
+	    > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/vco_core.gds || { cat $(BUILD)/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/vco_core.gds
+	rm -f $(BUILD)/extracted/vco_core.spice $(BUILD)/extracted/vco_core_merged.spice
+	signoff extract -D merged= signoff/vco_core.toml vco_core || echo "layout: no match, so no merged netlist"
+	test ! -s $(BUILD)/extracted/vco_core.spice || tclsh layout/merge_fingers.tcl \
+	    $(BUILD)/extracted/vco_core.spice $(BUILD)/extracted/vco_core_merged.spice outp outn vctrl
+
+layout-png: layout
+	$(PYTHON_EXE) layout/layout_png.py $(BUILD)/layout/vco_core.gds doc/vco_core_layout.png

@@ -18,18 +18,24 @@ C {devices/iopin.sym} -520 -200 0 0 {name=p8 lab=ib}
 C {devices/iopin.sym} -520 -160 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -520 -120 0 0 {name=p10 lab=vss}
 T {bias mirror and tail} -200 -570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MD l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MD l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l3 lab=ib}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l4 lab=vdd}
 T {diode for the 20 uA sink at ib} -60 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -480 0 0 {name=MT l=0.26u w=4u ng=1 m=290 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -480 0 0 {name=MT1 l=0.26u w=580u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -510 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 300 -480 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 340 -450 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 340 -480 0 1 {name=l8 lab=vdd}
-T {1160 um: 3 mA at low Vdsat, 1:145 mirror} 260 -430 0 0 0.2 0.2 {}
+T {half of 1160 um, 3 mA at low Vdsat, 1:145} 260 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -480 0 0 {name=MT2 l=0.26u w=580u ng=58 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 -510 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 620 -480 0 0 {name=l102 lab=ib}
+C {devices/lab_pin.sym} 660 -450 0 1 {name=l103 lab=tail}
+C {devices/lab_pin.sym} 660 -480 0 1 {name=l104 lab=vdd}
+T {other half, drawn beside the PMOS row} 580 -430 0 0 0.2 0.2 {}
 T {cross-coupled pairs} -200 -170 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=MN1 l=0.4u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l9 lab=outp}
@@ -56,14 +62,14 @@ C {devices/lab_pin.sym} 980 -50 0 1 {name=l23 lab=outn}
 C {devices/lab_pin.sym} 980 -80 0 1 {name=l24 lab=tail}
 T {common centroid with MP1} 900 -30 0 0 0.2 0.2 {}
 T {PMOS gate coupling and bias} -200 230 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=CC1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=CC1a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l25 lab=outn}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l26 lab=gp1}
-T {2.4 pF, about three times the PMOS gate} -60 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 320 0 0 {name=CC2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {one of four 20 um units, 2.4 pF} -60 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 320 0 0 {name=CC2a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 290 0 1 {name=l27 lab=outp}
 C {devices/lab_pin.sym} 320 350 0 1 {name=l28 lab=gp2}
-T {2.4 pF, about three times the PMOS gate} 260 370 0 0 0.2 0.2 {}
+T {one of four 20 um units, 2.4 pF} 260 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 320 0 0 {name=RG1 w=0.5e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 290 0 1 {name=l29 lab=gp1}
 C {devices/lab_pin.sym} 640 350 0 1 {name=l30 lab=vbp}
@@ -97,14 +103,62 @@ C {sg13g2_pr/rppd.sym} 640 980 0 0 {name=RL3 w=1e-6 l=21.2e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 640 950 0 1 {name=l43 lab=vb1}
 C {devices/lab_pin.sym} 640 1010 0 1 {name=l44 lab=vss}
 T {ladder of 12 k, 100 uA, for a 2 to 3 k source} 580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 980 0 0 {name=CL1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 980 0 0 {name=CL1a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 950 0 1 {name=l45 lab=vb1}
 C {devices/lab_pin.sym} 960 1010 0 1 {name=l46 lab=vss}
-T {2.4 pF decoupling} 900 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 980 0 0 {name=CL2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {one of four 20 um units, 2.4 pF} 900 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 980 0 0 {name=CL2a model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 950 0 1 {name=l47 lab=vb2}
 C {devices/lab_pin.sym} 1280 1010 0 1 {name=l48 lab=vss}
-T {2.4 pF decoupling} 1220 1030 0 0 0.2 0.2 {}
+T {one of four 20 um units, 2.4 pF} 1220 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 720 0 0 {name=CC1b model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 690 0 1 {name=l200 lab=outn}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l201 lab=gp1}
+T {kit MIM stops at 30 um} -60 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 720 0 0 {name=CC1c model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 690 0 1 {name=l202 lab=outn}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l203 lab=gp1}
+T {kit MIM stops at 30 um} 260 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 720 0 0 {name=CC1d model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 690 0 1 {name=l204 lab=outn}
+C {devices/lab_pin.sym} 640 750 0 1 {name=l205 lab=gp1}
+T {kit MIM stops at 30 um} 580 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 720 0 0 {name=CC2b model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 690 0 1 {name=l206 lab=outp}
+C {devices/lab_pin.sym} 960 750 0 1 {name=l207 lab=gp2}
+T {kit MIM stops at 30 um} 900 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 720 0 0 {name=CC2c model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l208 lab=outp}
+C {devices/lab_pin.sym} 1280 750 0 1 {name=l209 lab=gp2}
+T {kit MIM stops at 30 um} 1220 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 720 0 0 {name=CC2d model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 690 0 1 {name=l210 lab=outp}
+C {devices/lab_pin.sym} 1600 750 0 1 {name=l211 lab=gp2}
+T {kit MIM stops at 30 um} 1540 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CL1b model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1130 0 1 {name=l212 lab=vb1}
+C {devices/lab_pin.sym} 0 1190 0 1 {name=l213 lab=vss}
+T {kit MIM stops at 30 um} -60 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1160 0 0 {name=CL1c model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l214 lab=vb1}
+C {devices/lab_pin.sym} 320 1190 0 1 {name=l215 lab=vss}
+T {kit MIM stops at 30 um} 260 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1160 0 0 {name=CL1d model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1130 0 1 {name=l216 lab=vb1}
+C {devices/lab_pin.sym} 640 1190 0 1 {name=l217 lab=vss}
+T {kit MIM stops at 30 um} 580 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1160 0 0 {name=CL2b model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1130 0 1 {name=l218 lab=vb2}
+C {devices/lab_pin.sym} 960 1190 0 1 {name=l219 lab=vss}
+T {kit MIM stops at 30 um} 900 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1160 0 0 {name=CL2c model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1130 0 1 {name=l220 lab=vb2}
+C {devices/lab_pin.sym} 1280 1190 0 1 {name=l221 lab=vss}
+T {kit MIM stops at 30 um} 1220 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1160 0 0 {name=CL2d model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1130 0 1 {name=l222 lab=vb2}
+C {devices/lab_pin.sym} 1600 1190 0 1 {name=l223 lab=vss}
+T {kit MIM stops at 30 um} 1540 1210 0 0 0.2 0.2 {}
 T {varactor sections} -200 1290 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=CV1p model=cap_cmim w=24.1e-6 l=24.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1350 0 1 {name=l49 lab=outp}
@@ -191,18 +245,18 @@ C {devices/lab_pin.sym} 1620 1930 0 1 {name=l95 lab=vctrl}
 C {devices/lab_pin.sym} 1620 1900 0 1 {name=l96 lab=vss}
 T {57 x 2/0.5, section 3} 1540 1950 0 0 0.2 0.2 {}
 T {capacitor bank} -200 2210 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MIP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2270 0 1 {name=l97 lab=vdd}
 C {devices/lab_pin.sym} -20 2300 0 0 {name=l98 lab=b0}
 C {devices/lab_pin.sym} 20 2330 0 1 {name=l99 lab=bb0}
 C {devices/lab_pin.sym} 20 2300 0 1 {name=l100 lab=vdd}
-T {minimum inverter} -60 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 2300 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um wide for its contacts, static load} -60 2350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2300 0 0 {name=MIN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2270 0 1 {name=l101 lab=bb0}
 C {devices/lab_pin.sym} 300 2300 0 0 {name=l102 lab=b0}
 C {devices/lab_pin.sym} 340 2330 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 340 2300 0 1 {name=l104 lab=vss}
-T {static load only} 260 2350 0 0 0.2 0.2 {}
+T {1 um wide for its contacts, static load} 260 2350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 2300 0 0 {name=CB0p model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 2270 0 1 {name=l105 lab=outp}
 C {devices/lab_pin.sym} 640 2330 0 1 {name=l106 lab=s0p}
@@ -224,19 +278,19 @@ C {devices/lab_pin.sym} 20 2530 0 1 {name=l113 lab=s0p}
 C {devices/lab_pin.sym} -20 2560 0 0 {name=l114 lab=b0}
 C {devices/lab_pin.sym} 20 2590 0 1 {name=l115 lab=s0n}
 C {devices/lab_pin.sym} 20 2560 0 1 {name=l116 lab=vss}
-T {20 um, branch Q above 50 when on} -60 2610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2560 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 um, on-branch Q about 24 at slow} -60 2610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2560 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2530 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 300 2560 0 0 {name=l118 lab=b1}
 C {devices/lab_pin.sym} 340 2590 0 1 {name=l119 lab=bb1}
 C {devices/lab_pin.sym} 340 2560 0 1 {name=l120 lab=vdd}
-T {minimum inverter} 260 2610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2560 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um wide for its contacts, static load} 260 2610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2560 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2530 0 1 {name=l121 lab=bb1}
 C {devices/lab_pin.sym} 620 2560 0 0 {name=l122 lab=b1}
 C {devices/lab_pin.sym} 660 2590 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 660 2560 0 1 {name=l124 lab=vss}
-T {static load only} 580 2610 0 0 0.2 0.2 {}
+T {1 um wide for its contacts, static load} 580 2610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 2560 0 0 {name=CB1p model=cap_cmim w=9.1e-6 l=9.1e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2530 0 1 {name=l125 lab=outp}
 C {devices/lab_pin.sym} 960 2590 0 1 {name=l126 lab=s1p}
@@ -258,19 +312,19 @@ C {devices/lab_pin.sym} 340 2790 0 1 {name=l133 lab=s1p}
 C {devices/lab_pin.sym} 300 2820 0 0 {name=l134 lab=b1}
 C {devices/lab_pin.sym} 340 2850 0 1 {name=l135 lab=s1n}
 C {devices/lab_pin.sym} 340 2820 0 1 {name=l136 lab=vss}
-T {40 um, branch Q above 50 when on} 260 2870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 2820 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 um, on-branch Q about 24 at slow} 260 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2820 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2790 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 620 2820 0 0 {name=l138 lab=b2}
 C {devices/lab_pin.sym} 660 2850 0 1 {name=l139 lab=bb2}
 C {devices/lab_pin.sym} 660 2820 0 1 {name=l140 lab=vdd}
-T {minimum inverter} 580 2870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2820 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um wide for its contacts, static load} 580 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2820 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 2790 0 1 {name=l141 lab=bb2}
 C {devices/lab_pin.sym} 940 2820 0 0 {name=l142 lab=b2}
 C {devices/lab_pin.sym} 980 2850 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 980 2820 0 1 {name=l144 lab=vss}
-T {static load only} 900 2870 0 0 0.2 0.2 {}
+T {1 um wide for its contacts, static load} 900 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 2820 0 0 {name=CB2p model=cap_cmim w=9.1e-6 l=9.1e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2790 0 1 {name=l145 lab=outp}
 C {devices/lab_pin.sym} 1280 2850 0 1 {name=l146 lab=s2p}
@@ -292,19 +346,19 @@ C {devices/lab_pin.sym} 660 3050 0 1 {name=l153 lab=s2p}
 C {devices/lab_pin.sym} 620 3080 0 0 {name=l154 lab=b2}
 C {devices/lab_pin.sym} 660 3110 0 1 {name=l155 lab=s2n}
 C {devices/lab_pin.sym} 660 3080 0 1 {name=l156 lab=vss}
-T {80 um, branch Q above 50 when on} 580 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 3080 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 um, on-branch Q about 24 at slow} 580 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3080 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 3050 0 1 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 940 3080 0 0 {name=l158 lab=b3}
 C {devices/lab_pin.sym} 980 3110 0 1 {name=l159 lab=bb3}
 C {devices/lab_pin.sym} 980 3080 0 1 {name=l160 lab=vdd}
-T {minimum inverter} 900 3130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3080 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um wide for its contacts, static load} 900 3130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3080 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 3050 0 1 {name=l161 lab=bb3}
 C {devices/lab_pin.sym} 1260 3080 0 0 {name=l162 lab=b3}
 C {devices/lab_pin.sym} 1300 3110 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 1300 3080 0 1 {name=l164 lab=vss}
-T {static load only} 1220 3130 0 0 0.2 0.2 {}
+T {1 um wide for its contacts, static load} 1220 3130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 3080 0 0 {name=CB3p model=cap_cmim w=9.1e-6 l=9.1e-6 m=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 3050 0 1 {name=l165 lab=outp}
 C {devices/lab_pin.sym} 1600 3110 0 1 {name=l166 lab=s3p}
@@ -326,26 +380,5 @@ C {devices/lab_pin.sym} 980 3310 0 1 {name=l173 lab=s3p}
 C {devices/lab_pin.sym} 940 3340 0 0 {name=l174 lab=b3}
 C {devices/lab_pin.sym} 980 3370 0 1 {name=l175 lab=s3n}
 C {devices/lab_pin.sym} 980 3340 0 1 {name=l176 lab=vss}
-T {160 um, branch Q above 50 when on} 900 3390 0 0 0.2 0.2 {}
-T {fixed capacitors} -200 3650 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3740 0 0 {name=CX1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 3710 0 1 {name=l177 lab=outp}
-C {devices/lab_pin.sym} 0 3770 0 1 {name=l178 lab=outn}
-T {sets the top band at 2.8 GHz} -60 3790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 3740 0 0 {name=CX2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 3710 0 1 {name=l179 lab=outn}
-C {devices/lab_pin.sym} 320 3770 0 1 {name=l180 lab=outp}
-T {reversed for symmetric plates} 260 3790 0 0 0.2 0.2 {}
-T {estimated wire loads} -200 4050 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4140 0 0 {name=CWP model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 0 4110 0 1 {name=l181 lab=outp}
-C {devices/lab_pin.sym} 0 4170 0 1 {name=l182 lab=vss}
-T {100 um to inductor and buffer} -60 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 4140 0 0 {name=CWN model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 320 4110 0 1 {name=l183 lab=outn}
-C {devices/lab_pin.sym} 320 4170 0 1 {name=l184 lab=vss}
-T {100 um to inductor and buffer} 260 4190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 4140 0 0 {name=CWC model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 640 4110 0 1 {name=l185 lab=vctrl}
-C {devices/lab_pin.sym} 640 4170 0 1 {name=l186 lab=vss}
-T {130 um along six varactors} 580 4190 0 0 0.2 0.2 {}
+T {160 um, on-branch Q about 24 at slow} 900 3390 0 0 0.2 0.2 {}
+

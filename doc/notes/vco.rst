@@ -5,8 +5,8 @@
 VCO notes
 =========
 
-Every figure below was simulated on the schematic netlists with estimated
-wire loads, through ``signoff sim ... --schematic`` or by hand with the
+Except in section 4, every figure below was simulated on the schematic
+netlists with estimated wire loads, before the layout took CX1 and CX2 out, through ``signoff sim ... --schematic`` or by hand with the
 corner headers. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V,
 85 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). The crossing
 named fasthot is ff at 1.08 V and 85 C with res and cap bcs, run by hand.
@@ -20,14 +20,14 @@ tank common mode near 0.45 V. The PMOS pair MP1 and MP2 (240/0.4 um) is
 cross-coupled through CC1 and CC2 (2.4 pF each). Its gates sit at ``vbp``, a
 third of the tank common mode, taken by RS1 and RS2 (10 kohm) and RB
 (2.6 kohm) and fed to the gates through RG1 and RG2 (2.6 kohm). The PMOS
-tail MT (290 x 4/0.26 um) mirrors the diode MD (8/0.26 um) at ``ib``, so the
-20 uA that the bias block sinks from ``ib`` becomes 3.0 mA of tail current.
+tail, two halves MT1 and MT2 of 58 x 10/0.26 um, mirrors the diode MD
+(2 x 4/0.26 um) at ``ib``, so the 20 uA that the bias block sinks from ``ib`` becomes 3.0 mA of tail current.
 Both pairs use L = 0.4 um because their flicker noise sets the 1/f^3 corner
 of the estimate, and the longer channel quarters it.
 
-The tank holds the inductor between ``outp`` and ``outn``, a fixed MIM pair
-(CX1 and CX2, reversed for symmetric plates), the band bank and three
-varactor sections. Each bank bit i holds 2^i units of 124 fF per side in
+The tank holds the inductor between ``outp`` and ``outn``, the band bank and
+three varactor sections. The fixed MIM pair CX1 and CX2 was taken out when
+the core was drawn (section 4). Each bank bit i holds 2^i units of 124 fF per side in
 series with an NMOS switch of 2^i x 20 um. The bit is inverted inside the
 cell, and 10 kohm resistors take the switch nodes to the inverted bit, so an
 off switch is held at vdd and its junctions are reverse biased. A high bit
@@ -107,7 +107,99 @@ cold    407               0.186                 0.94
 fast    428               0.196                 1.18
 ======  ================  ====================  ========
 
-4 Results
+4 Layout (vco_core)
+-------------------
+
+The core is drawn by ``layout/vco_core.tcl``, a Magic script that places the
+kit's own generators and draws every wire, and ``make layout`` writes
+``build/layout/vco_core.gds``. The cell is 226 by 394 um (88,900 um2) and is
+mirrored about the axis between ``outp`` (left) and ``outn`` (right), as
+shown in ``doc/vco_core_layout.png``. From the bottom, it holds the
+common-mode sense resistors, the NMOS pair, the PMOS pair with a tail half
+on each side, the coupling capacitors with the varactor ladder beside them,
+the three varactor sections and the bank. Each tank net is one TopMetal1
+trunk, 4 um wide, from its port label at the top edge, where the lumped
+inductor connects, down to the NMOS pair. The trunk runs over the top plates
+of every tank capacitor and drops by via stacks onto the Metal3 buses of
+the pairs, so both nets have the same length and width.
+
+Each pair is one row of fingers that share their diffusions, 62 fingers of
+5/0.4 um for the NMOS pair and 122 of 4/0.4 um for the PMOS pair, with a
+dummy finger at each end whose gate is tied to its guard ring. Fingers go in
+drain-sharing pairs in the order A B B A, which puts both devices on one
+centroid within a thirtieth of a finger pitch. The NMOS row sits in the
+substrate and the PMOS row in its own n-well at ``tail``. The varactor
+sections are rows of 1/0.5 um fingers, the bank has one unit a row with the
+switch on the axis between its two plates, and each bit's bias resistors lie
+in the gap above its first row.
+
+The schematic was changed to match the drawing. The tail became two halves,
+each 40 um capacitor (CC1, CC2, CL1, CL2) became four 20 um units because
+the kit's MIM generator draws no side over 30 um, the diode got two fingers,
+and the bank inverters were widened to 2 and 1 um so that their diffusions
+take contacts. The estimated wire loads CWP, CWN and CWC were removed, since
+the extraction replaces them, and CX1 and CX2 were taken out to pay for the
+drawn wiring.
+
+The check of the drawing is ``signoff run signoff/vco_core.toml``, which
+ended SIGNOFF PASS with zero DRC errors, an LVS match and the VCO noise
+estimate of the extracted core at -113.8 dBc/Hz at the slow corner
+(band 5, 2.507 GHz, tank Q 9.2, F 5.3). Magic extracts one device a finger,
+so ``layout/merge_fingers.tcl`` writes the netlist that is simulated, with
+the fingers of each device merged into one device of summed width, finger
+count and junction areas. All 938 fingers become 24 devices, the four
+shorted dummies are dropped and every capacitor is kept. In the band 0
+transient below at tt, the merged netlist ran in 12 s at 2716.3 MHz and
+Magic's own netlist in 187 s at 2724.8 MHz.
+
+The extracted capacitance of the drawn wiring, as ``make layout`` prints it,
+is given below.
+
+======  ==========  ===================================================
+net     wiring      largest parts
+======  ==========  ===================================================
+outp    153.7 fF    66 fF to vss, 29 fF to tail, 15 fF to outn
+outn    151.2 fF    similar, mirrored
+vctrl   153.1 fF    56 fF to vss, the rest to the varactor gates
+======  ==========  ===================================================
+
+This is over the 100 fF a side of the design review (DR-21). About 60 fF of
+it is inside the pair rows, in the diffusion stripes next to their sources
+and in the gates of the cross-coupled NMOS pair.
+
+The frequency of band 0 at 0.8 V was compared by hand in a short transient
+(core, vco_ind and vco_buf with 80 fF loads, frequency over 50 periods
+after 60 periods), between the committed schematic before the layout (with
+CX1, CX2 and the wire loads) and the merged extraction. The drop is listed
+below.
+
+========================  =========  =========  =======
+corner                    schematic  extracted  drop
+========================  =========  =========  =======
+tt, 1.20 V, 27 C          2816.3     2716.3     100.0
+fast (ff, 1.32 V, -40 C)  2733.6     2646.1      87.5
+ff, 1.32 V, -40 C, wcs    2671.9     2594.0      77.9
+========================  =========  =========  =======
+
+Frequencies are in MHz. At the crossing of ff with wcs passives band 0 ends
+6 MHz under the 2.60 GHz of ``band_high``, so that crossing still fails
+after extraction (section 8).
+
+The vco_bands deck was also run by hand on the merged extraction at tt and
+fast, with the project's post script. Its figures are listed below.
+
+======  =======  =======  =======  =========  =========  ==========  =============
+corner  overlap  fmin     fmax     down min   up min     down over   Kvco at
+        (x)      (GHz)    (GHz)    (MHz)      (MHz)      spacing     2.5 GHz
+======  =======  =======  =======  =========  =========  ==========  =============
+tt      3.43     2.200    2.710    31.2       43.9       1.45        178 to 246
+fast    3.14     2.203    2.641    30.1       32.6       1.54        166 to 232
+======  =======  =======  =======  =========  =========  ==========  =============
+
+Both corners still cover 2.40 to 2.60 GHz, and the least tuning above
+0.55 V at fast is 32.6 MHz against the 31.25 MHz of ``band_tune_up``.
+
+5 Results
 ---------
 
 The band table comes from vco_bands through the project's post script. The
@@ -154,7 +246,7 @@ In the CI run of ``signoff run signoff/pll.toml`` the vco_noise command gives
 3.2 MHz, 0.78 V peak). The 1/f term is the largest, and the PMOS pair leads
 it, ahead of the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
 
-5 Testbenches
+6 Testbenches
 -------------
 
 vco_bands runs one transient of 2.03 us at 25 ps, in which the band code
@@ -183,10 +275,10 @@ with the pair off. The command therefore picks its band as the calibration
 does, from the oscillation frequency of amp_tran runs, and takes Q and Rp
 from that band's pair-off tank, which resonates above f0.
 
-6 Design failures
+7 Design failures
 -----------------
 
-6.1 Kick through .ic displaced the coupling nodes
+7.1 Kick through .ic displaced the coupling nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An initial condition of 0.8 V across the tank started the oscillation at
@@ -195,7 +287,7 @@ away from their bias. The frequency was 60 MHz off and took 100 ns to
 settle. The benches now start from a 0.1 V offset, or a 2 fC current kick in
 vco_op.
 
-6.2 High-impedance varactor bias
+7.2 High-impedance varactor bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first bias legs (10 to 20 uA through NMOS diodes and up to 31 kohm)
@@ -204,7 +296,7 @@ time constants near 100 ns. A band switch left the frequency drifting by
 several MHz. The legs were replaced by the 12 kohm ladder, and the gate
 resistors went from 20.8 to 5.2 kohm, which costs about 3% of tank Q.
 
-6.3 Slow PMOS gate and mirror nodes
+7.3 Slow PMOS gate and mirror nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 RG1 and RG2 at 20.8 kohm with a 42 kohm sense divider took 50 ns to settle,
@@ -212,13 +304,13 @@ and a 21 kohm RC filter on the tail gate added another. RG went to
 2.6 kohm, the divider to 10 and 2.6 kohm, and the tail gate was tied to the
 diode directly.
 
-6.4 PMOS coupling capacitor too small
+7.4 PMOS coupling capacitor too small
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 216 fF coupling capacitor against a 0.4 pF PMOS gate gave the PMOS pair
 only 30% of the tank swing. CC1 and CC2 are now about three times the gate.
 
-6.5 Tail in triode
+7.5 Tail in triode
 ~~~~~~~~~~~~~~~~~~
 
 A tail of 600 um at L = 0.13 um ran in triode at cold (Vsd 90 mV against a
@@ -226,7 +318,7 @@ Vdsat of 130 mV) and gave 1.5 mA. The tail is now 1160 um at
 L = 0.26 um, and the PMOS gates sit at a third of the tank common mode,
 which leaves 92 mV of margin at slow.
 
-6.6 Single varactor section
+7.6 Single varactor section
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One section gives a dome-shaped Kvco in large signal, with the slope at
@@ -234,7 +326,7 @@ One section gives a dome-shaped Kvco in large signal, with the slope at
 The top section cannot be centred above about 0.65 V at 1.08 V, because its
 gate bias cannot exceed vdd, so Kvco falls near 0.8 V at slow and cold.
 
-6.7 Flicker corner of the pair
+7.7 Flicker corner of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With L = 0.13 um pairs the 1/f corner of the pair noise was 12 MHz, and the
@@ -243,7 +335,7 @@ estimate was -108.9 dBc/Hz at slow, at the limit. Pairs at L = 0.4 um give
 band). The larger gates took most of the fixed tank
 capacitance.
 
-6.8 Control load above 2 pF
+7.8 Control load above 2 pF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kept sections load ``vctrl`` with 3.0 pF at 0.3 V while oscillating. A
@@ -255,14 +347,52 @@ tuning above 0.55 V fell to 32.3 MHz at cold and the least Kvco at slow to
 the pole moves from 45 to 35 MHz between 2 and 3 pF, which costs about
 0.5 deg at a 1.3 MHz crossover.
 
-6.9 Supply in the control language
+7.9 Supply in the control language
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.param vdd`` is not a vector in ``.control``, so ``alter`` on the band
 sources failed. The band code is now a ``.param`` changed with
 ``alterparam`` and ``reset``, or a PWL written with ``{vdd}``.
 
-7 Open items
+7.10 Guard rings too close to the gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With gate contacts on one side only, the generator's guard ring left pSD
+within 0.3 um of every gate on the other side, which gave 243 pSD.i and
+698 pSD.j errors in the kit's deck. The rings are now drawn 0.13 um further
+out (``set_y_to_guard 0.35``).
+
+7.11 Metal2 gate strap on 1 um fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator's gate strap with Metal2 on every diffusion of the 1 um
+varactor fingers gave 590 M2.b errors. The varactor rows now keep Metal1
+only from the generator, and the script adds the vias and Metal2 it needs.
+The single-finger diode had the same fault at its gate pad and now has two
+fingers.
+
+7.12 Wiring capacitance of the pair rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first complete drawing had 210 fF on ``outp``, of which 37 fF to
+``outn`` and 49 fF to ``tail``, and band 0 at 0.8 V fell from 2825.7 to
+2638.3 MHz at tt. Metal2 on every diffusion stripe of the pairs and
+``outp`` and ``outn`` buses side by side were the largest parts. The pair
+stripes now keep Metal1 only, a supply bus runs between the two tank buses
+of each row, and CX1 and CX2 were taken out, which gave the figures of
+section 4.
+
+7.13 Checks of the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS refused the schematic while it held the ideal wire loads, so they were
+removed. The noise row failed while the bench listed the schematic buffer
+as a cell with no layout, so the buffer is now given through the spice
+includes. ``signoff extract`` refuses to run while the merged netlist named
+by ``extracted`` is missing, so ``make layout`` empties that name while it
+extracts.
+
+8 Open items
 ------------
 
 The items below miss the design aims or were not run.
@@ -278,3 +408,7 @@ The items below miss the design aims or were not run.
   out channel resistance at L = 0.5 um.
 - vco_bands was not run at the crossings. vco_op was run at fasthot and at
   cold (which is ss at 1.08 V and -40 C).
+- Band 0 of the extracted core at 0.8 V is 2594.0 MHz at ff, 1.32 V,
+  -40 C with wcs passives, 6 MHz under ``band_high``, and the drawn wiring
+  is 153.7 fF on ``outp`` against the 100 fF budget. vco_bands ran on the
+  extracted core at tt and fast only.
