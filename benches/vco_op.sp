@@ -36,6 +36,12 @@ clon    lon   0     50f
 cdivp   lop   0     30f
 cdivn   lon   0     30f
 
+* The extracted core renumbers its devices, so Vdsat is read from one tail
+* finger (10u/0.26u) held at the tail's own gate and drain voltages.
+brepg   repg  0     v = v(ibc)
+brepd   repd  0     v = v(xcore.tail)
+xrep    repd  repg  vdd vdd  sg13_lv_pmos w=10u l=0.26u ng=1
+
 * A 2 fC differential kick at 1 ns starts the oscillation from rest (about
 * 1 mV on the tank), so the start-up time is repeatable.
 ikick   outn  outp  pulse(0 20u 1n 10p 10p 90p 1)
@@ -49,7 +55,7 @@ set num_threads=1
 * operating point before start-up
 op
 let vsd    = v(vdd) - v(xcore.tail)
-let vdsat  = @n.xcore.xmt.nsg13_lv_pmos[vdss]
+let vdsat  = @n.xrep.nsg13_lv_pmos[vdss]
 let margin = 1000 * (vsd - vdsat)
 let idc    = 1000 * i(vcore)
 
