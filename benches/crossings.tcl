@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # crossings.tcl  --  short benches at the corner crossings
 # ----------------------------------------------------------------------------
-# Each crossing runs every bench but loop_tran once, without mismatch, from
+# Each crossing runs every bench but loop_tran and lpf_ac (passives alone, no
+# supply) once, without mismatch, from
 # the corner whose transistors it keeps, with vdd and temp set and the
 # passives moved by an include where they differ from that corner's.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,7 +22,7 @@ set config [read $channel]
 close $channel
 set benches {}
 foreach {- name} [regexp -all -inline -line {^name\s*=\s*"([a-z_0-9]+)"} $config] {
-    if {$name ne "loop_tran" && [regexp "\\\[\\\[bench\\\]\\\]\\s*\\nname\\s*=\\s*\"$name\"" $config]} {
+    if {$name ni {loop_tran lpf_ac} && [regexp "\\\[\\\[bench\\\]\\\]\\s*\\nname\\s*=\\s*\"$name\"" $config]} {
         lappend benches $name
     }
 }
@@ -56,7 +57,7 @@ foreach {name corner vdd temp passives} $crossings {
 
     puts "crossings: $name ($corner transistors, $vdd V, $temp C, passives [expr {$passives eq {} ? "of $corner" : $passives}])"
     if {[catch {exec signoff sim $folder/pll.toml {*}$benches --corner $corner \
-                    --at vdd=$vdd --at temp=$temp --samples 0 -j 4 --out $folder/run \
+                    --at vdd=$vdd --at temp=$temp --samples 0 -j 3 --out $folder/run \
                     > $folder/sim.log 2>@1} message]} {
         puts "crossings: $name: signoff sim failed, see $folder/sim.log"
         set status 1

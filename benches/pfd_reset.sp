@@ -45,11 +45,12 @@ xpfd     ref fb hold up upb dn dnb vdd_pfd 0     pfd
 * calibration logic and routing on the buffered reference
 cref_ck  ref  0  20f
 
-* pump switch gates
-cup   up   0  25f
-cupb  upb  0  25f
-cdn   dn   0  25f
-cdnb  dnb  0  25f
+* pump as the load, output on a mid-range filter node
+xcp      up upb dn dnb vcp ib vdd_cp 0         cp
+vdd_cp   vdd_cp  0  {vdd}
+vcp      vcp     0  0.55
+iib      0       ib  20u
+rib      ib      0   1meg
 
 * ----------------------------------------------------------------------------
 * Run

@@ -4,229 +4,379 @@ K {}
 V {}
 S {}
 E {}
-L 4 -560 -720 1800 -720 {}
-T {cp.sch  --  300 uA charge pump with replica current matching} -560 -705 0 0 0.4 0.4 {}
-L 4 -560 -660 1800 -660 {}
-C {devices/ipin.sym} -520 -480 0 0 {name=p1 lab=up}
-C {devices/ipin.sym} -520 -440 0 0 {name=p2 lab=upb}
-C {devices/ipin.sym} -520 -400 0 0 {name=p3 lab=dn}
-C {devices/ipin.sym} -520 -360 0 0 {name=p4 lab=dnb}
-C {devices/opin.sym} -520 -320 0 0 {name=p5 lab=out}
-C {devices/ipin.sym} -520 -280 0 0 {name=p6 lab=ib}
-C {devices/iopin.sym} -520 -240 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -520 -200 0 0 {name=p8 lab=vss}
-T {bias} -200 -570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -480 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -510 0 1 {name=l1 lab=nb1}
-C {devices/lab_pin.sym} -20 -480 0 0 {name=l2 lab=ib}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l3 lab=vss}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l4 lab=vss}
-T {self-cascode diode for ib} -60 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -480 0 0 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 -510 0 1 {name=l5 lab=ib}
-C {devices/lab_pin.sym} 300 -480 0 0 {name=l6 lab=ib}
-C {devices/lab_pin.sym} 340 -450 0 1 {name=l7 lab=nb1}
-C {devices/lab_pin.sym} 340 -480 0 1 {name=l8 lab=vss}
-T {wide top half of the diode} 260 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -480 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 -510 0 1 {name=l9 lab=nb2}
-C {devices/lab_pin.sym} 620 -480 0 0 {name=l10 lab=ib}
-C {devices/lab_pin.sym} 660 -450 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 660 -480 0 1 {name=l12 lab=vss}
-T {copy of M1, 20 uA} 580 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -480 0 0 {name=M4 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -510 0 1 {name=l13 lab=vbp}
-C {devices/lab_pin.sym} 940 -480 0 0 {name=l14 lab=ib}
-C {devices/lab_pin.sym} 980 -450 0 1 {name=l15 lab=nb2}
-C {devices/lab_pin.sym} 980 -480 0 1 {name=l16 lab=vss}
-T {holds M3 drain at M1 level} 900 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -480 0 0 {name=M5 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -510 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1260 -480 0 0 {name=l18 lab=vbp}
-C {devices/lab_pin.sym} 1300 -450 0 1 {name=l19 lab=vbp}
-C {devices/lab_pin.sym} 1300 -480 0 1 {name=l20 lab=vdd}
-T {up source reference, 20 uA} 1220 -430 0 0 0.2 0.2 {}
-T {sources and switches} -200 -170 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M6 l=2u w=480u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l22 lab=vbp}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l23 lab=up_drain}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=l24 lab=vdd}
-T {up source, 15 x M5} -60 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -80 0 0 {name=M7 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 -110 0 1 {name=l25 lab=up_drain}
-C {devices/lab_pin.sym} 300 -80 0 0 {name=l26 lab=upb}
-C {devices/lab_pin.sym} 340 -50 0 1 {name=l27 lab=out}
-C {devices/lab_pin.sym} 340 -80 0 1 {name=l28 lab=vdd}
-T {up switch, 4u fingers as M13} 260 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -80 0 0 {name=M8 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 -110 0 1 {name=l29 lab=up_drain}
-C {devices/lab_pin.sym} 620 -80 0 0 {name=l30 lab=up}
-C {devices/lab_pin.sym} 660 -50 0 1 {name=l31 lab=dummy}
-C {devices/lab_pin.sym} 660 -80 0 1 {name=l32 lab=vdd}
-T {up steering to dummy} 580 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -80 0 0 {name=M9 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 -110 0 1 {name=l33 lab=out}
-C {devices/lab_pin.sym} 940 -80 0 0 {name=l34 lab=dn}
-C {devices/lab_pin.sym} 980 -50 0 1 {name=l35 lab=down_drain}
-C {devices/lab_pin.sym} 980 -80 0 1 {name=l36 lab=vss}
-T {down switch, 2u fingers as M14} 900 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -80 0 0 {name=M10 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -110 0 1 {name=l37 lab=dummy}
-C {devices/lab_pin.sym} 1260 -80 0 0 {name=l38 lab=dnb}
-C {devices/lab_pin.sym} 1300 -50 0 1 {name=l39 lab=down_drain}
-C {devices/lab_pin.sym} 1300 -80 0 1 {name=l40 lab=vss}
-T {down steering to dummy} 1220 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -80 0 0 {name=M11 l=2u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -110 0 1 {name=l41 lab=down_drain}
-C {devices/lab_pin.sym} 1580 -80 0 0 {name=l42 lab=vbn}
-C {devices/lab_pin.sym} 1620 -50 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1620 -80 0 1 {name=l44 lab=vss}
-T {down sink, 5 x M15} 1540 -30 0 0 0.2 0.2 {}
-T {replica branch} -200 230 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M12 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l46 lab=vbp}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l47 lab=replica_p}
-C {devices/lab_pin.sym} 20 320 0 1 {name=l48 lab=vdd}
-T {one fifth of M6, L 2u for matching} -60 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 320 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 290 0 1 {name=l49 lab=replica_p}
-C {devices/lab_pin.sym} 300 320 0 0 {name=l50 lab=vss}
-C {devices/lab_pin.sym} 340 350 0 1 {name=l51 lab=replica}
-C {devices/lab_pin.sym} 340 320 0 1 {name=l52 lab=vdd}
-T {one fifth of M7, always on} 260 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 320 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 290 0 1 {name=l53 lab=replica}
-C {devices/lab_pin.sym} 620 320 0 0 {name=l54 lab=vdd}
-C {devices/lab_pin.sym} 660 350 0 1 {name=l55 lab=replica_n}
-C {devices/lab_pin.sym} 660 320 0 1 {name=l56 lab=vss}
-T {one fifth of M9, always on} 580 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 320 0 0 {name=M15 l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 290 0 1 {name=l57 lab=replica_n}
-C {devices/lab_pin.sym} 940 320 0 0 {name=l58 lab=vbn}
-C {devices/lab_pin.sym} 980 350 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 980 320 0 1 {name=l60 lab=vss}
-T {one fifth of M11} 900 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 320 0 0 {name=R1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1280 290 0 1 {name=l61 lab=replica}
-C {devices/lab_pin.sym} 1280 350 0 1 {name=l62 lab=sense}
-T {1k test point for the loop-gain bench} 1220 370 0 0 0.2 0.2 {}
-T {amplifier NMOS pair} -200 630 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l63 lab=nt}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l64 lab=ib}
-C {devices/lab_pin.sym} 20 750 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 20 720 0 1 {name=l66 lab=vss}
-T {tail, half of M1} -60 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 720 0 0 {name=M17 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 690 0 1 {name=l67 lab=ntail}
-C {devices/lab_pin.sym} 300 720 0 0 {name=l68 lab=ib}
-C {devices/lab_pin.sym} 340 750 0 1 {name=l69 lab=nt}
-C {devices/lab_pin.sym} 340 720 0 1 {name=l70 lab=vss}
-T {10 uA tail} 260 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 720 0 0 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 690 0 1 {name=l71 lab=na}
-C {devices/lab_pin.sym} 620 720 0 0 {name=l72 lab=sense}
-C {devices/lab_pin.sym} 660 750 0 1 {name=l73 lab=ntail}
-C {devices/lab_pin.sym} 660 720 0 1 {name=l74 lab=vss}
-T {L 1u, low VTN for 0.45 V input} 580 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 720 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 690 0 1 {name=l75 lab=nb}
-C {devices/lab_pin.sym} 940 720 0 0 {name=l76 lab=out}
-C {devices/lab_pin.sym} 980 750 0 1 {name=l77 lab=ntail}
-C {devices/lab_pin.sym} 980 720 0 1 {name=l78 lab=vss}
-T {matches M18} 900 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 720 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 690 0 1 {name=l79 lab=vdd}
-C {devices/lab_pin.sym} 1260 720 0 0 {name=l80 lab=na}
-C {devices/lab_pin.sym} 1300 750 0 1 {name=l81 lab=na}
-C {devices/lab_pin.sym} 1300 720 0 1 {name=l82 lab=vdd}
-T {L 1u mirror, 5 uA at low overdrive} 1220 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 720 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 690 0 1 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 1580 720 0 0 {name=l84 lab=na}
-C {devices/lab_pin.sym} 1620 750 0 1 {name=l85 lab=vbn}
-C {devices/lab_pin.sym} 1620 720 0 1 {name=l86 lab=vdd}
-T {sources M18 current into vbn} 1540 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 950 0 1 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} -20 980 0 0 {name=l88 lab=nb}
-C {devices/lab_pin.sym} 20 1010 0 1 {name=l89 lab=nb}
-C {devices/lab_pin.sym} 20 980 0 1 {name=l90 lab=vdd}
-T {matches M20} -60 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 980 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 950 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 300 980 0 0 {name=l92 lab=nb}
-C {devices/lab_pin.sym} 340 1010 0 1 {name=l93 lab=nc}
-C {devices/lab_pin.sym} 340 980 0 1 {name=l94 lab=vdd}
-T {folds M19 current down} 260 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 980 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 950 0 1 {name=l95 lab=nc}
-C {devices/lab_pin.sym} 620 980 0 0 {name=l96 lab=nc}
-C {devices/lab_pin.sym} 660 1010 0 1 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 660 980 0 1 {name=l98 lab=vss}
-T {L 1u mirror for 5 uA} 580 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 980 0 0 {name=M25 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 950 0 1 {name=l99 lab=vbn}
-C {devices/lab_pin.sym} 940 980 0 0 {name=l100 lab=nc}
-C {devices/lab_pin.sym} 980 1010 0 1 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 980 980 0 1 {name=l102 lab=vss}
-T {sinks M19 current from vbn} 900 1030 0 0 0.2 0.2 {}
-T {amplifier PMOS pair} -200 1290 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1380 0 0 {name=M26 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} -20 1380 0 0 {name=l104 lab=vbp}
-C {devices/lab_pin.sym} 20 1410 0 1 {name=l105 lab=ptail}
-C {devices/lab_pin.sym} 20 1380 0 1 {name=l106 lab=vdd}
-T {10 uA tail} -60 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1380 0 0 {name=M27 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 1350 0 1 {name=l107 lab=ptail}
-C {devices/lab_pin.sym} 300 1380 0 0 {name=l108 lab=sense}
-C {devices/lab_pin.sym} 340 1410 0 1 {name=l109 lab=pc}
-C {devices/lab_pin.sym} 340 1380 0 1 {name=l110 lab=vdd}
-T {works below 0.5 V input} 260 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1380 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 1350 0 1 {name=l111 lab=ptail}
-C {devices/lab_pin.sym} 620 1380 0 0 {name=l112 lab=out}
-C {devices/lab_pin.sym} 660 1410 0 1 {name=l113 lab=vbn}
-C {devices/lab_pin.sym} 660 1380 0 1 {name=l114 lab=vdd}
-T {matches M27} 580 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1380 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 1350 0 1 {name=l115 lab=pc}
-C {devices/lab_pin.sym} 940 1380 0 0 {name=l116 lab=pc}
-C {devices/lab_pin.sym} 980 1410 0 1 {name=l117 lab=vss}
-C {devices/lab_pin.sym} 980 1380 0 1 {name=l118 lab=vss}
-T {L 1u mirror for 5 uA} 900 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1380 0 0 {name=M30 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1350 0 1 {name=l119 lab=vbn}
-C {devices/lab_pin.sym} 1260 1380 0 0 {name=l120 lab=pc}
-C {devices/lab_pin.sym} 1300 1410 0 1 {name=l121 lab=vss}
-C {devices/lab_pin.sym} 1300 1380 0 1 {name=l122 lab=vss}
-T {folds M27 current into vbn} 1220 1430 0 0 0.2 0.2 {}
-T {compensation} -200 1690 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1780 0 0 {name=R2 w=1e-6 l=19.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 1750 0 1 {name=l123 lab=vbn}
-C {devices/lab_pin.sym} 0 1810 0 1 {name=l124 lab=miller}
-T {5k puts the Miller zero in the left half-plane} -60 1830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1780 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1750 0 1 {name=l125 lab=miller}
-C {devices/lab_pin.sym} 320 1810 0 1 {name=l126 lab=replica}
-T {1.95 pF Miller capacitor} 260 1830 0 0 0.2 0.2 {}
-T {estimated wiring} -200 2090 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2180 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2150 0 1 {name=l127 lab=out}
-C {devices/lab_pin.sym} 0 2210 0 1 {name=l128 lab=vss}
-T {100 um to the filter} -60 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 2180 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 320 2150 0 1 {name=l129 lab=vbn}
-C {devices/lab_pin.sym} 320 2210 0 1 {name=l130 lab=vss}
-T {across both sinks and the amplifier} 260 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 2180 0 0 {name=Cw3 model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 640 2150 0 1 {name=l131 lab=vbp}
-C {devices/lab_pin.sym} 640 2210 0 1 {name=l132 lab=vss}
-T {across both up sources} 580 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 2180 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 960 2150 0 1 {name=l133 lab=dummy}
-C {devices/lab_pin.sym} 960 2210 0 1 {name=l134 lab=vss}
-T {short net between the steering pairs} 900 2230 0 0 0.2 0.2 {}
+L 4 -2400 -720 2900 -720 {}
+T {cp.sch  --  300 uA charge pump, replica matching, steering follower} -2400 -705 0 0 0.4 0.4 {}
+L 4 -2400 -660 2900 -660 {}
+C {devices/ipin.sym} -2300 -480 0 0 {name=p1 lab=up}
+C {devices/ipin.sym} -2300 -440 0 0 {name=p2 lab=upb}
+C {devices/ipin.sym} -2300 -400 0 0 {name=p3 lab=dn}
+C {devices/ipin.sym} -2300 -360 0 0 {name=p4 lab=dnb}
+C {devices/opin.sym} -2300 -320 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -2300 -280 0 0 {name=p6 lab=ib}
+C {devices/iopin.sym} -2300 -240 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -2300 -200 0 0 {name=p8 lab=vss}
+T {bias} -1900 -370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 200 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1780 170 0 1 {name=l1 lab=nb1}
+C {devices/lab_pin.sym} -1820 200 0 0 {name=l2 lab=ib}
+C {devices/lab_pin.sym} -1780 230 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} -1780 200 0 1 {name=l4 lab=vss}
+T {self-cascode diode for ib} -1700 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 80 0 0 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1780 50 0 1 {name=l5 lab=ib}
+C {devices/lab_pin.sym} -1820 80 0 0 {name=l6 lab=ib}
+C {devices/lab_pin.sym} -1780 110 0 1 {name=l7 lab=nb1}
+C {devices/lab_pin.sym} -1780 80 0 1 {name=l8 lab=vss}
+T {wide top half of the diode} -1700 90 0 0 0.2 0.2 {}
+N -1780 110 -1780 170 {lab=nb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 200 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1280 170 0 1 {name=l9 lab=nb2}
+C {devices/lab_pin.sym} -1320 200 0 0 {name=l10 lab=ib}
+C {devices/lab_pin.sym} -1280 230 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -1280 200 0 1 {name=l12 lab=vss}
+T {copy of M1, 20 uA} -1200 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1300 80 0 0 {name=M4 l=0.5u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -1280 50 0 1 {name=l13 lab=vbp}
+C {devices/lab_pin.sym} -1320 80 0 0 {name=l14 lab=ib}
+C {devices/lab_pin.sym} -1280 110 0 1 {name=l15 lab=nb2}
+C {devices/lab_pin.sym} -1280 80 0 1 {name=l16 lab=vss}
+T {holds M3 drain at M1 level} -1200 90 0 0 0.2 0.2 {}
+N -1280 110 -1280 170 {lab=nb2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1300 -200 0 0 {name=M5 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -230 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} -1320 -200 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} -1280 -170 0 1 {name=l19 lab=vbp}
+C {devices/lab_pin.sym} -1280 -200 0 1 {name=l20 lab=vdd}
+T {up source reference, 20 uA} -1200 -190 0 0 0.2 0.2 {}
+N -1280 -170 -1280 50 {lab=vbp}
+T {replica branch} -800 -370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -200 0 0 {name=M12 l=2u w=96u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 -230 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} -720 -200 0 0 {name=l46 lab=vbp}
+C {devices/lab_pin.sym} -680 -170 0 1 {name=l47 lab=replica_p}
+C {devices/lab_pin.sym} -680 -200 0 1 {name=l48 lab=vdd}
+T {one fifth of M6, L 2u for matching} -600 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -80 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 -110 0 1 {name=l49 lab=replica_p}
+C {devices/lab_pin.sym} -720 -80 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} -680 -50 0 1 {name=l51 lab=replica}
+C {devices/lab_pin.sym} -680 -80 0 1 {name=l52 lab=vdd}
+T {one fifth of M7, always on} -600 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 80 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 50 0 1 {name=l53 lab=replica}
+C {devices/lab_pin.sym} -720 80 0 0 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} -680 110 0 1 {name=l55 lab=replica_n}
+C {devices/lab_pin.sym} -680 80 0 1 {name=l56 lab=vss}
+T {one fifth of M9, always on} -600 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 200 0 0 {name=M15 l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 170 0 1 {name=l57 lab=replica_n}
+C {devices/lab_pin.sym} -720 200 0 0 {name=l58 lab=vbn}
+C {devices/lab_pin.sym} -680 230 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} -680 200 0 1 {name=l60 lab=vss}
+T {one fifth of M11} -600 210 0 0 0.2 0.2 {}
+N -680 -170 -680 -110 {lab=replica_p}
+N -680 -50 -680 0 {lab=replica}
+N -680 0 -680 50 {lab=replica}
+N -680 110 -680 170 {lab=replica_n}
+N -680 0 -300 0 {lab=replica}
+C {sg13g2_pr/rppd.sym} -300 30 0 0 {name=R1 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -300 0 0 1 {name=l61 lab=replica}
+C {devices/lab_pin.sym} -300 60 0 1 {name=l62 lab=sense}
+T {1k test point for the loop-gain bench} -420 80 0 0 0.2 0.2 {}
+T {sources, switches and sinks} -100 -370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M6 l=2u w=480u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -230 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=up_drain}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l24 lab=vdd}
+T {up source, 15 x M5} 500 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M7 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l25 lab=up_drain}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l26 lab=upb}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l27 lab=out}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l28 lab=vdd}
+T {up switch, 4u fingers as M13} 100 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -80 0 0 {name=M8 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -110 0 1 {name=l29 lab=up_drain}
+C {devices/lab_pin.sym} 780 -80 0 0 {name=l30 lab=up}
+C {devices/lab_pin.sym} 820 -50 0 1 {name=l31 lab=dummy}
+C {devices/lab_pin.sym} 820 -80 0 1 {name=l32 lab=vdd}
+T {up steering to dummy, as M7} 900 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M9 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l33 lab=out}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l34 lab=dn}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l35 lab=down_drain}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l36 lab=vss}
+T {down switch, 2u fingers as M14} 100 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=M10 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 50 0 1 {name=l37 lab=dummy}
+C {devices/lab_pin.sym} 780 80 0 0 {name=l38 lab=dnb}
+C {devices/lab_pin.sym} 820 110 0 1 {name=l39 lab=down_drain}
+C {devices/lab_pin.sym} 820 80 0 1 {name=l40 lab=vss}
+T {down steering to dummy, as M9} 900 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M11 l=2u w=240u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l41 lab=down_drain}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l42 lab=vbn}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 420 200 0 1 {name=l44 lab=vss}
+T {down sink, 5 x M15} 500 210 0 0 0.2 0.2 {}
+N 420 -170 420 -140 {lab=up_drain}
+N 20 -140 420 -140 {lab=up_drain}
+N 420 -140 820 -140 {lab=up_drain}
+N 20 -140 20 -110 {lab=up_drain}
+N 820 -140 820 -110 {lab=up_drain}
+N 20 -50 20 0 {lab=out}
+N 20 0 20 50 {lab=out}
+N -150 0 20 0 {lab=out}
+C {devices/lab_pin.sym} -150 0 0 0 {name=l135 lab=out}
+N 820 -50 820 -30 {lab=dummy}
+N 820 -30 820 50 {lab=dummy}
+N 20 110 20 140 {lab=down_drain}
+N 20 140 420 140 {lab=down_drain}
+N 420 140 820 140 {lab=down_drain}
+N 820 110 820 140 {lab=down_drain}
+N 420 140 420 170 {lab=down_drain}
+T {reservoir} 1150 -370 0 0 0.4 0.4 {}
+N 820 -30 1200 -30 {lab=dummy}
+N 1200 -30 1350 -30 {lab=dummy}
+N 1350 -30 1500 -30 {lab=dummy}
+N 1500 -30 1650 -30 {lab=dummy}
+N 1650 -30 1850 -30 {lab=dummy}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -30 0 1 {name=l136 lab=dummy}
+C {devices/lab_pin.sym} 1200 30 0 1 {name=l137 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=C3 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1350 -30 0 1 {name=l138 lab=dummy}
+C {devices/lab_pin.sym} 1350 30 0 1 {name=l139 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l140 lab=dummy}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l141 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1650 0 0 0 {name=C5 model=cap_cmim w=28.8e-6 l=28.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1650 -30 0 1 {name=l142 lab=dummy}
+C {devices/lab_pin.sym} 1650 30 0 1 {name=l143 lab=vss}
+T {1.25 pF each, 5 pF in all, holds dummy} 1150 70 0 0 0.2 0.2 {}
+T {through a 1 ns one-sided pulse within 60 mV} 1150 95 0 0 0.2 0.2 {}
+T {28.8 um sides, under the MIM generator's 30 um} 1150 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1850 0 0 0 {name=R3 w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1850 -30 0 1 {name=l144 lab=dummy}
+C {devices/lab_pin.sym} 1850 30 0 1 {name=l145 lab=dummy_sense}
+T {1k test point for the follower loop} 1750 70 0 0 0.2 0.2 {}
+T {follower, NMOS pair} 2100 -370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -200 0 0 {name=M35 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -230 0 1 {name=l146 lab=vdd}
+C {devices/lab_pin.sym} 2180 -200 0 0 {name=l147 lab=fa}
+C {devices/lab_pin.sym} 2220 -170 0 1 {name=l148 lab=fa}
+C {devices/lab_pin.sym} 2220 -200 0 1 {name=l149 lab=vdd}
+T {wide, low Vsg leaves room at 0.8 V} 2300 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -200 0 0 {name=M36 l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -230 0 1 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 2780 -200 0 0 {name=l151 lab=fa}
+C {devices/lab_pin.sym} 2820 -170 0 1 {name=l152 lab=dummy}
+C {devices/lab_pin.sym} 2820 -200 0 1 {name=l153 lab=vdd}
+T {matches M35} 2900 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -60 0 0 {name=M33 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -90 0 1 {name=l154 lab=fa}
+C {devices/lab_pin.sym} 2180 -60 0 0 {name=l155 lab=out}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l156 lab=ftail}
+C {devices/lab_pin.sym} 2220 -60 0 1 {name=l157 lab=vss}
+T {L 1u, low VTN for 0.3 to 0.8 V} 2300 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -60 0 0 {name=M34 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -90 0 1 {name=l158 lab=dummy}
+C {devices/lab_pin.sym} 2780 -60 0 0 {name=l159 lab=dummy_sense}
+C {devices/lab_pin.sym} 2820 -30 0 1 {name=l160 lab=ftail}
+C {devices/lab_pin.sym} 2820 -60 0 1 {name=l161 lab=vss}
+T {matches M33} 2900 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 80 0 0 {name=M32 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 50 0 1 {name=l162 lab=ftail}
+C {devices/lab_pin.sym} 2480 80 0 0 {name=l163 lab=ib}
+C {devices/lab_pin.sym} 2520 110 0 1 {name=l164 lab=ft}
+C {devices/lab_pin.sym} 2520 80 0 1 {name=l165 lab=vss}
+T {top half of the tail, as M2} 2600 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=M31 l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 170 0 1 {name=l166 lab=ft}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l167 lab=ib}
+C {devices/lab_pin.sym} 2520 230 0 1 {name=l168 lab=vss}
+C {devices/lab_pin.sym} 2520 200 0 1 {name=l169 lab=vss}
+T {40 uA tail, twice M1} 2600 210 0 0 0.2 0.2 {}
+N 2220 -170 2220 -90 {lab=fa}
+N 2820 -170 2820 -90 {lab=dummy}
+N 2220 -30 2220 0 {lab=ftail}
+N 2220 0 2520 0 {lab=ftail}
+N 2520 0 2820 0 {lab=ftail}
+N 2820 -30 2820 0 {lab=ftail}
+N 2520 0 2520 50 {lab=ftail}
+N 2520 110 2520 170 {lab=ft}
+T {follower, PMOS pair} 2100 330 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 420 0 0 {name=M37 l=2u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2520 390 0 1 {name=l170 lab=vdd}
+C {devices/lab_pin.sym} 2480 420 0 0 {name=l171 lab=vbp}
+C {devices/lab_pin.sym} 2520 450 0 1 {name=l172 lab=fptail}
+C {devices/lab_pin.sym} 2520 420 0 1 {name=l173 lab=vdd}
+T {40 uA tail, twice M5} 2600 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 560 0 0 {name=M38 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 530 0 1 {name=l174 lab=fptail}
+C {devices/lab_pin.sym} 2180 560 0 0 {name=l175 lab=out}
+C {devices/lab_pin.sym} 2220 590 0 1 {name=l176 lab=fc}
+C {devices/lab_pin.sym} 2220 560 0 1 {name=l177 lab=vdd}
+T {carries the follower below 0.5 V} 2300 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 560 0 0 {name=M39 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 530 0 1 {name=l178 lab=fptail}
+C {devices/lab_pin.sym} 2780 560 0 0 {name=l179 lab=dummy_sense}
+C {devices/lab_pin.sym} 2820 590 0 1 {name=l180 lab=dummy}
+C {devices/lab_pin.sym} 2820 560 0 1 {name=l181 lab=vdd}
+T {matches M38} 2900 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=M40 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2220 670 0 1 {name=l182 lab=fc}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l183 lab=fc}
+C {devices/lab_pin.sym} 2220 730 0 1 {name=l184 lab=vss}
+C {devices/lab_pin.sym} 2220 700 0 1 {name=l185 lab=vss}
+T {L 1u mirror, room down to 0.3 V} 2300 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 700 0 0 {name=M41 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2820 670 0 1 {name=l186 lab=dummy}
+C {devices/lab_pin.sym} 2780 700 0 0 {name=l187 lab=fc}
+C {devices/lab_pin.sym} 2820 730 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 2820 700 0 1 {name=l189 lab=vss}
+T {matches M40} 2900 710 0 0 0.2 0.2 {}
+N 2520 450 2520 500 {lab=fptail}
+N 2220 500 2520 500 {lab=fptail}
+N 2520 500 2820 500 {lab=fptail}
+N 2220 500 2220 530 {lab=fptail}
+N 2820 500 2820 530 {lab=fptail}
+N 2220 590 2220 670 {lab=fc}
+N 2820 590 2820 670 {lab=dummy}
+T {replica amplifier, NMOS pair} -800 530 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 640 0 0 {name=M20 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 610 0 1 {name=l79 lab=vdd}
+C {devices/lab_pin.sym} -720 640 0 0 {name=l80 lab=na}
+C {devices/lab_pin.sym} -680 670 0 1 {name=l81 lab=na}
+C {devices/lab_pin.sym} -680 640 0 1 {name=l82 lab=vdd}
+T {L 1u mirror, 5 uA at low overdrive} -600 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 800 0 0 {name=M18 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -680 770 0 1 {name=l71 lab=na}
+C {devices/lab_pin.sym} -720 800 0 0 {name=l72 lab=sense}
+C {devices/lab_pin.sym} -680 830 0 1 {name=l73 lab=ntail}
+C {devices/lab_pin.sym} -680 800 0 1 {name=l74 lab=vss}
+T {L 1u, low VTN for 0.45 V input} -600 810 0 0 0.2 0.2 {}
+N -680 670 -680 770 {lab=na}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 640 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 610 0 1 {name=l83 lab=vdd}
+C {devices/lab_pin.sym} -320 640 0 0 {name=l84 lab=na}
+C {devices/lab_pin.sym} -280 670 0 1 {name=l85 lab=vbn}
+C {devices/lab_pin.sym} -280 640 0 1 {name=l86 lab=vdd}
+T {sources M18 current into vbn} -200 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 960 0 0 {name=M25 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 930 0 1 {name=l99 lab=vbn}
+C {devices/lab_pin.sym} -320 960 0 0 {name=l100 lab=nc}
+C {devices/lab_pin.sym} -280 990 0 1 {name=l101 lab=vss}
+C {devices/lab_pin.sym} -280 960 0 1 {name=l102 lab=vss}
+T {sinks M19 current from vbn} -200 970 0 0 0.2 0.2 {}
+N -280 670 -280 930 {lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 960 0 0 {name=M17 l=0.5u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 930 0 1 {name=l67 lab=ntail}
+C {devices/lab_pin.sym} 80 960 0 0 {name=l68 lab=ib}
+C {devices/lab_pin.sym} 120 990 0 1 {name=l69 lab=nt}
+C {devices/lab_pin.sym} 120 960 0 1 {name=l70 lab=vss}
+T {10 uA tail} 200 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1080 0 0 {name=M16 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 1050 0 1 {name=l63 lab=nt}
+C {devices/lab_pin.sym} 80 1080 0 0 {name=l64 lab=ib}
+C {devices/lab_pin.sym} 120 1110 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 120 1080 0 1 {name=l66 lab=vss}
+T {tail, half of M1} 200 1090 0 0 0.2 0.2 {}
+N 120 990 120 1050 {lab=nt}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 640 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 610 0 1 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} 480 640 0 0 {name=l88 lab=nb}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l89 lab=nb}
+C {devices/lab_pin.sym} 520 640 0 1 {name=l90 lab=vdd}
+T {matches M20} 600 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l75 lab=nb}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l76 lab=out}
+C {devices/lab_pin.sym} 520 830 0 1 {name=l77 lab=ntail}
+C {devices/lab_pin.sym} 520 800 0 1 {name=l78 lab=vss}
+T {matches M18} 600 810 0 0 0.2 0.2 {}
+N 520 670 520 770 {lab=nb}
+N -680 830 -680 870 {lab=ntail}
+N -680 870 120 870 {lab=ntail}
+N 120 870 520 870 {lab=ntail}
+N 520 830 520 870 {lab=ntail}
+N 120 870 120 930 {lab=ntail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 640 0 0 {name=M23 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 610 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 880 640 0 0 {name=l92 lab=nb}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l93 lab=nc}
+C {devices/lab_pin.sym} 920 640 0 1 {name=l94 lab=vdd}
+T {folds M19 current down} 1000 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 960 0 0 {name=M24 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l95 lab=nc}
+C {devices/lab_pin.sym} 880 960 0 0 {name=l96 lab=nc}
+C {devices/lab_pin.sym} 920 990 0 1 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 920 960 0 1 {name=l98 lab=vss}
+T {L 1u mirror for 5 uA} 1000 970 0 0 0.2 0.2 {}
+N 920 670 920 930 {lab=nc}
+T {replica amplifier, PMOS pair} 1200 530 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 640 0 0 {name=M26 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 610 0 1 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 1480 640 0 0 {name=l104 lab=vbp}
+C {devices/lab_pin.sym} 1520 670 0 1 {name=l105 lab=ptail}
+C {devices/lab_pin.sym} 1520 640 0 1 {name=l106 lab=vdd}
+T {10 uA tail} 1600 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 800 0 0 {name=M27 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 770 0 1 {name=l107 lab=ptail}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l108 lab=sense}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l109 lab=pc}
+C {devices/lab_pin.sym} 1320 800 0 1 {name=l110 lab=vdd}
+T {works below 0.5 V input} 1400 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 800 0 0 {name=M28 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l111 lab=ptail}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l112 lab=out}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l113 lab=vbn}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=l114 lab=vdd}
+T {matches M27} 1800 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 960 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l115 lab=pc}
+C {devices/lab_pin.sym} 1280 960 0 0 {name=l116 lab=pc}
+C {devices/lab_pin.sym} 1320 990 0 1 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 1320 960 0 1 {name=l118 lab=vss}
+T {L 1u mirror for 5 uA} 1400 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 960 0 0 {name=M30 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 930 0 1 {name=l119 lab=vbn}
+C {devices/lab_pin.sym} 1680 960 0 0 {name=l120 lab=pc}
+C {devices/lab_pin.sym} 1720 990 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 1720 960 0 1 {name=l122 lab=vss}
+T {folds M27 current into vbn} 1800 970 0 0 0.2 0.2 {}
+N 1520 670 1520 720 {lab=ptail}
+N 1320 720 1520 720 {lab=ptail}
+N 1520 720 1720 720 {lab=ptail}
+N 1320 720 1320 770 {lab=ptail}
+N 1720 720 1720 770 {lab=ptail}
+N 1320 830 1320 930 {lab=pc}
+N 1720 830 1720 930 {lab=vbn}
+T {compensation} 2100 900 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 2200 1020 0 0 {name=R2 w=1e-6 l=19.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 990 0 1 {name=l123 lab=vbn}
+C {devices/lab_pin.sym} 2200 1050 0 1 {name=l124 lab=miller}
+T {5k puts the Miller zero in the left half-plane} 2260 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1140 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1110 0 1 {name=l125 lab=miller}
+C {devices/lab_pin.sym} 2200 1170 0 1 {name=l126 lab=replica}
+T {1.95 pF Miller capacitor} 2260 1130 0 0 0.2 0.2 {}
+N 2200 1050 2200 1110 {lab=miller}
+T {estimated wiring} -800 1330 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} -700 1440 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} -700 1410 0 1 {name=l127 lab=out}
+C {devices/lab_pin.sym} -700 1470 0 1 {name=l128 lab=vss}
+T {100 um to the filter} -640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 1440 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} -200 1410 0 1 {name=l129 lab=vbn}
+C {devices/lab_pin.sym} -200 1470 0 1 {name=l130 lab=vss}
+T {across both sinks and the amplifier} -140 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1440 0 0 {name=Cw3 model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 400 1410 0 1 {name=l131 lab=vbp}
+C {devices/lab_pin.sym} 400 1470 0 1 {name=l132 lab=vss}
+T {across both up sources and tails} 460 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 1440 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1410 0 1 {name=l133 lab=dummy}
+C {devices/lab_pin.sym} 1000 1470 0 1 {name=l134 lab=vss}
+T {short net between the steering pairs} 1060 1430 0 0 0.2 0.2 {}

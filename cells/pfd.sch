@@ -127,18 +127,18 @@ C {devices/lab_pin.sym} 660 470 0 1 {name=l71 lab=dn_low}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l72 lab=vdd}
 T {weak keeper, static when idle} 580 490 0 0 0.2 0.2 {}
 T {reset, and or hold} -200 750 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M19 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 1 {name=l73 lab=both_n}
 C {devices/lab_pin.sym} -20 840 0 0 {name=l74 lab=up_int}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l75 lab=reset_n1}
 C {devices/lab_pin.sym} 20 840 0 1 {name=l76 lab=vss}
-T {width trims the reset pulse} -60 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {width trims the reset pulse to 160 ps at fast} -60 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 840 0 0 {name=M20 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 810 0 1 {name=l77 lab=reset_n1}
 C {devices/lab_pin.sym} 300 840 0 0 {name=l78 lab=dn_int}
 C {devices/lab_pin.sym} 340 870 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 340 840 0 1 {name=l80 lab=vss}
-T {width trims the reset pulse} 260 890 0 0 0.2 0.2 {}
+T {width trims the reset pulse to 160 ps at fast} 260 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 840 0 0 {name=M21 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 810 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 620 840 0 0 {name=l82 lab=up_int}
@@ -188,54 +188,54 @@ C {devices/lab_pin.sym} 980 1130 0 1 {name=l111 lab=reset}
 C {devices/lab_pin.sym} 980 1100 0 1 {name=l112 lab=vdd}
 T {as M19} 900 1150 0 0 0.2 0.2 {}
 T {up drivers} -200 1410 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l113 lab=up_mid}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l114 lab=up_int}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l116 lab=vss}
-T {light load on the loop} -60 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1500 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the doubled up stage} -60 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1500 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1470 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 300 1500 0 0 {name=l118 lab=up_int}
 C {devices/lab_pin.sym} 340 1530 0 1 {name=l119 lab=up_mid}
 C {devices/lab_pin.sym} 340 1500 0 1 {name=l120 lab=vdd}
-T {light load on the loop} 260 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1500 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the doubled up stage} 260 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1500 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l121 lab=up}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l122 lab=up_mid}
 C {devices/lab_pin.sym} 660 1530 0 1 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 660 1500 0 1 {name=l124 lab=vss}
-T {25 fF pump switch} 580 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1500 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50 fF gate of the 20u PMOS switch} 580 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1500 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1470 0 1 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l126 lab=up_mid}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l127 lab=up}
 C {devices/lab_pin.sym} 980 1500 0 1 {name=l128 lab=vdd}
-T {25 fF pump switch} 900 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1500 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 fF gate of the 20u PMOS switch} 900 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1500 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1470 0 1 {name=l129 lab=up_pass}
 C {devices/lab_pin.sym} 1260 1500 0 0 {name=l130 lab=vdd}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=l131 lab=up_int}
 C {devices/lab_pin.sym} 1300 1500 0 1 {name=l132 lab=vss}
-T {matches one inverter} 1220 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches the up_mid inverter} 1220 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1500 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l133 lab=up_int}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l134 lab=vss}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l135 lab=up_pass}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l136 lab=vdd}
-T {matches one inverter} 1540 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches the up_mid inverter} 1540 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l137 lab=upb}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l138 lab=up_pass}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l140 lab=vss}
-T {25 fF pump switch} -60 1810 0 0 0.2 0.2 {}
+T {50 fF gate of the 20u PMOS switch} -60 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1760 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1730 0 1 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 300 1760 0 0 {name=l142 lab=up_pass}
 C {devices/lab_pin.sym} 340 1790 0 1 {name=l143 lab=upb}
 C {devices/lab_pin.sym} 340 1760 0 1 {name=l144 lab=vdd}
-T {25 fF pump switch} 260 1810 0 0 0.2 0.2 {}
+T {slow upb rise, zero-error charge trim} 260 1810 0 0 0.2 0.2 {}
 T {down drivers} -200 2070 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l145 lab=dn_mid}
@@ -249,18 +249,18 @@ C {devices/lab_pin.sym} 300 2160 0 0 {name=l150 lab=dn_int}
 C {devices/lab_pin.sym} 340 2190 0 1 {name=l151 lab=dn_mid}
 C {devices/lab_pin.sym} 340 2160 0 1 {name=l152 lab=vdd}
 T {light load on the loop} 260 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2160 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2160 0 0 {name=M39 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 2130 0 1 {name=l153 lab=dn}
 C {devices/lab_pin.sym} 620 2160 0 0 {name=l154 lab=dn_mid}
 C {devices/lab_pin.sym} 660 2190 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 660 2160 0 1 {name=l156 lab=vss}
-T {25 fF pump switch} 580 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 fF NMOS switch, balanced against up} 580 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2160 0 0 {name=M40 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 2130 0 1 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 940 2160 0 0 {name=l158 lab=dn_mid}
 C {devices/lab_pin.sym} 980 2190 0 1 {name=l159 lab=dn}
 C {devices/lab_pin.sym} 980 2160 0 1 {name=l160 lab=vdd}
-T {25 fF pump switch} 900 2210 0 0 0.2 0.2 {}
+T {25 fF NMOS switch, balanced against up} 900 2210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2160 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 2130 0 1 {name=l161 lab=dn_pass}
 C {devices/lab_pin.sym} 1260 2160 0 0 {name=l162 lab=vdd}
@@ -273,18 +273,18 @@ C {devices/lab_pin.sym} 1580 2160 0 0 {name=l166 lab=vss}
 C {devices/lab_pin.sym} 1620 2190 0 1 {name=l167 lab=dn_pass}
 C {devices/lab_pin.sym} 1620 2160 0 1 {name=l168 lab=vdd}
 T {matches one inverter} 1540 2210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=M43 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2390 0 1 {name=l169 lab=dnb}
 C {devices/lab_pin.sym} -20 2420 0 0 {name=l170 lab=dn_pass}
 C {devices/lab_pin.sym} 20 2450 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 20 2420 0 1 {name=l172 lab=vss}
-T {25 fF pump switch} -60 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 2420 0 0 {name=M44 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 fF NMOS switch, balanced against up} -60 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2420 0 0 {name=M44 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 2390 0 1 {name=l173 lab=vdd}
 C {devices/lab_pin.sym} 300 2420 0 0 {name=l174 lab=dn_pass}
 C {devices/lab_pin.sym} 340 2450 0 1 {name=l175 lab=dnb}
 C {devices/lab_pin.sym} 340 2420 0 1 {name=l176 lab=vdd}
-T {25 fF pump switch} 260 2470 0 0 0.2 0.2 {}
+T {25 fF NMOS switch, balanced against up} 260 2470 0 0 0.2 0.2 {}
 T {estimated wire loads} -200 2730 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2820 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
 C {devices/lab_pin.sym} 0 2790 0 1 {name=l177 lab=up}

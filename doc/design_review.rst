@@ -116,3 +116,138 @@ says so and the item stands in ``signoff/pending``.
      - Project rows ``band_tune_down`` and ``band_tune_up`` at every corner.
        The model, which must also vary the count window's phase against
        ``div10``, is not built yet.
+
+2. Review of the first transistor loop
+--------------------------------------
+
+The first whole loop on transistors was read as netlists and waveforms, its
+short benches were run at five corner crossings, and its benches and
+measurements were recomputed by hand. The findings below keep the same
+columns. None of them eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 12 26 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-11
+     - The pump's steering node ``dummy`` floats. At ff, 1.32 V, -40 C the
+       idle source drives its drain towards a rail and dumps that charge
+       with the opposite sign when its switch closes, so pulses of 0.1 to
+       0.8 ns deliver 30 to 51% of Icp times the phase error.
+     - Blocks ``lo_freq`` at fast.
+     - A follower from ``out`` holds ``dummy``.
+     - ``cp_charge`` with the project rows ``cp_gain_error`` and
+       ``cp_zero_charge`` at every corner and over 30 samples at typical;
+       the planted fault ``cp_no_follower`` must fail ``cp_gain_error``.
+   * - DR-12
+     - The PFD drivers were sized for 25 fF switch gates and ``pfd_reset``
+       loaded them with 25 fF, while the pump's PMOS switches are about
+       50 fF. The zero-error charge was -8.9 fC a cycle at fast.
+     - Costs the spur and a quarter of the lock window.
+     - Drivers sized for the real gates.
+     - ``cp_zero_charge`` (3 fC or less); ``pfd_reset`` loads the PFD with
+       the ``cp`` cell.
+   * - DR-13
+     - The varactor bias ladder runs from vdd, so supply pushing was
+       estimated near 190 MHz/V and the whole-loop run, with its ideal
+       supply, cannot show it.
+     - A datasheet figure missing; spur risk on a real supply.
+     - Pushing is measured.
+     - ``vco_push`` prints pushing at every corner.
+   * - DR-14
+     - ``loop_tran`` runs trap with reltol 5e-4 and ``xtrtol=7``, and a
+       slice moved the VCO by 0.23% against reltol 1e-4, 23 times the
+       ``lo_freq`` window.
+     - The whole-loop figures are not shown resolved to their limits.
+     - A tighter run of the same deck at typical.
+     - ``make loop-accuracy``, recorded in the integration notes.
+   * - DR-15
+     - The arithmetic of the noise rows sat where no test reached it, and
+       three factor-of-2 changes left every test passing.
+     - The two binding noise rows rest on untested arithmetic.
+     - The formulas are procedures under ``tcl/``.
+     - tcltest cases on hand numbers (-112.59 dBc/Hz; 1.8165e-16 rad²/Hz
+       for 0.2145 ps).
+   * - DR-16
+     - The synthetic spectrum reversed or shuffled returned a fit with no
+       error.
+     - The specification's fitter test was not met.
+     - The fitter fails beyond a bound stated in dB.
+     - tcltest cases: reversed and shuffled spectra fail, a spectrum with
+       a few dB of single-point scatter passes.
+   * - DR-17
+     - The tank's Q and loss were read at the unloaded resonance, 18%
+       above the running VCO.
+     - The main figure was taken at the wrong frequency.
+     - Loss at the oscillation frequency, slope with the pair biased.
+     - ``vco_noise`` prints both frequencies and fails beyond 5%; a tcltest
+       on a tank with a known Q.
+   * - DR-18
+     - The budget's Kvco was a secant taken during start-up, 20 MHz/V high.
+     - Moves the budget's margin and resistor term.
+     - Kvco from a settled run or the band table.
+     - ``budget`` prints the Kvco that it uses.
+   * - DR-19
+     - The replica amplifier's margin was shown at 0.55 V only, 9.5 deg
+       above the worst in range.
+     - The row printed a figure better than the worst case.
+     - AC at 0.3, 0.55 and 0.8 V, smallest margin printed, for the replica
+       amplifier and the follower.
+     - ``cp_stab`` at every corner, with the project row ``follower_pm``.
+   * - DR-20
+     - The schematics were written by a Python script, as grids of labels
+       with no wires.
+     - A designer could not review the pump from its sheet.
+     - The writer is removed and the ``.sch`` files are the sources.
+     - Reading the sheets.
+   * - DR-21
+     - At ff, 1.32 V, -40 C with wcs passives, about 250 fF a side of tank
+       wiring pushes band 0 under 2.60 GHz.
+     - Blocks ``band_high`` at that crossing after extraction.
+     - A budget of 100 fF a side of drawn tank wiring.
+     - ``make layout`` prints the extracted capacitance on ``outp`` and
+       ``outn``; ``make crossings`` runs ``vco_bands`` at that crossing.
+   * - DR-22
+     - At ss, 1.08 V, -40 C the bank's switch nodes are still settling in
+       the count window after a bit is set.
+     - Eats calibration margin at cold.
+     - Not fixed yet; the error is measured.
+     - ``bank_step`` prints the frequency error over the count window
+       after bit 3 is set, at every corner.
+   * - DR-23
+     - Fingers that do not share their diffusions lower every band by up
+       to 140 MHz.
+     - Blocks ``band_high`` after extraction.
+     - Fingers share source and drain diffusions.
+     - ``vco_bands`` on the extracted core.
+   * - DR-24
+     - An extraction with one device a finger made a VCO transient 27
+       times slower.
+     - The whole loop on the extracted core would outrun CI.
+     - Few wide multi-finger devices, and a simulated extraction with
+       merged fingers.
+     - CI prints ``loop_tran``'s wall time per corner.
+   * - DR-25
+     - While one of up and dn is on, ``dummy`` carries the whole pump
+       current, so a follower alone misses the charge by 9 to 65%.
+     - The follower alone would still miss the 10% row.
+     - A reservoir capacitor on ``dummy``, recharged by the follower.
+     - ``cp_charge`` at every corner; ``cp_stab`` shows the follower's
+       margin into the reservoir.
+   * - DR-26
+     - The kit's MIM generator draws no side over 30 um, so 40 um
+       capacitors fail LVS on area.
+     - Blocks LVS of the drawn core.
+     - Each such capacitor is an array of smaller instances.
+     - ``signoff extract`` and LVS of the core.
+   * - DR-27
+     - Magic writes rppd without EXTBlock, and its default ``bar 1`` breaks
+       CntB.h1.
+     - Blocks DRC and LVS of the drawn core.
+     - ``bar 0`` and EXTBlock added in the GDS step.
+     - DRC and LVS of the core.

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 package require json
 
-lassign $argv report log
+lassign $argv report log configurations
 set passed 0
 set failed 0
 
@@ -19,12 +19,19 @@ if {[regexp -line {^tcltest: (\d+) passed, (\d+) failed} $text -> ok bad]} {
     incr failed
 }
 
-# sign-off run, one test: PASS, or OPEN with every failure on the pending list
-if {[regexp -line {^SIGNOFF (\w+)} $text -> verdict] && $verdict in {PASS OPEN}} {
-    incr passed
-} else {
-    puts "ci: signoff did not end in PASS or OPEN"
-    incr failed
+# one test a configuration: PASS, or OPEN with every failure on the pending list
+set verdicts [regexp -all -inline -line {^SIGNOFF \w+} $text]
+if {[llength $verdicts] != $configurations} {
+    puts "ci: [llength $verdicts] sign-off verdicts for $configurations configurations"
+    incr failed [expr {max(1, $configurations - [llength $verdicts])}]
+}
+foreach line $verdicts {
+    if {[lindex $line 1] in {PASS OPEN}} {
+        incr passed
+    } else {
+        puts "ci: a sign-off run ended $line"
+        incr failed
+    }
 }
 
 # wall time of the whole-loop run at each corner

@@ -53,6 +53,35 @@ cold run, after the loop closed (cycles 200 to 210), took 80 s on one
 thread. Scaled to 220 cycles that is 29 minutes, and 1.5 times that gives
 the bench's ``minutes = 44``.
 
+The whole-loop figures were checked against a tighter integration of the
+same deck. ``make loop-accuracy`` reruns the deck that ``make lock`` composed
+at typical with ``accurate = 1``, which selects gear, reltol 1e-4 and a 10 ps
+step limit. The table below sets that run (the tight deck of commit 12efbd3,
+run by hand in ``build/loop_accuracy/tt`` with the post script of the bench)
+against the CI run at typical of the same circuits (commit e6440da). Both
+are schematic runs of the pump with its steering node floating.
+
+=====================  ==================  ==================
+figure                 trap, reltol 5e-4   gear, reltol 1e-4
+=====================  ==================  ==================
+cal_cycles             74                  74
+vctrl_v                0.530               0.501
+first_error_ns         -0.147              0.215
+lock_cycles            71                  not locked
+fout_mhz               2500.167            2499.902
+spur_dbc               -73.0               -52.9
+power_mw               6.32                6.32
+wall time (min)        27.4                90.8
+=====================  ==================  ==================
+
+The two runs differ by 0.27 MHz in ``fout_mhz``, and the tight run had not
+locked by the end, so the CI settings do not resolve the loop to its
+limits. The tight run behaves as the fast corner did in CI, which points at
+the pump's charge on short pulses with ``dummy`` floating, and that error
+is integrated differently by the two methods. The run is to be repeated on
+the pump with its follower before the CI settings are changed. Until then
+the item stands in ``signoff/pending``.
+
 2 Design failures
 -----------------
 

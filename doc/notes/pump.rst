@@ -9,24 +9,39 @@ loads. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), cold
 ------------------
 
 The pump steers two 300 uA sources, the PMOS up source M6 and the NMOS down
-sink M11, either to ``out`` or to a common ``dummy`` net. A replica branch at
-one fifth scale (M12 to M15, 60 uA) copies both sources and their switches,
-held on. The amplifier compares the replica node with ``out`` and drives the
-gates of both sinks (``vbn``), so the down current equals the up current at
-the output voltage. The up current is set by ``ib`` through a self-cascode
-NMOS mirror (M1 to M4) and the PMOS reference M5, scaled 15 to 1.
+sink M11, either to ``out`` or to the steering node ``dummy``. A replica
+branch at one fifth scale (M12 to M15, 60 uA) copies both sources and their
+switches, held on. The amplifier compares the replica node with ``out`` and
+drives the gates of both sinks (``vbn``), so the down current equals the up
+current at the output voltage. The up current is set by ``ib`` through a
+self-cascode NMOS mirror (M1 to M4) and the PMOS reference M5, scaled 15 to 1.
 
 The amplifier has complementary input pairs (M18 and M19, M27 and M28, each
 with a 10 uA tail) so that it works over 0.3 to 0.8 V at 1.08 V. Their
 currents are summed at ``vbn`` through mirrors, and the replica sink M15 is
 its second stage. C1 (1.95 pF) with R2 (5 kohm) from ``vbn`` to the replica
-node is the Miller compensation.
+node is the Miller compensation. R1 (1 kohm) between ``replica`` and
+``sense`` carries no current and is the injection point of the loop-gain
+testbench.
 
-The ``dummy`` net floats. With both switches off it carries the up source
-into the down sink, so it settles where the two currents cross, which the
-replica loop places near ``out``. R1 (1 kohm) between ``replica`` and
-``sense`` carries no current and serves only as the injection point of the
-loop-gain testbench. With the amplifier gates it adds a pole near 2 GHz.
+``dummy`` is held at ``out`` by a unity-gain follower and a 5 pF reservoir
+(C2 to C5, four cap_cmim of 28.8 um, under the 30 um side that the kit's MIM
+generator draws). While only one switch pair is on, ``dummy`` carries the
+whole pump current, which the reservoir supplies (60 mV for a 1 ns pulse),
+and the follower recharges it within the cycle. The follower is two
+five-transistor amplifiers in parallel with their outputs on ``dummy``, an
+NMOS pair (M33, M34, 40 uA tail M31 and M32 from ``ib``) with a PMOS mirror
+(M35, M36) and a PMOS pair (M38, M39, 40 uA tail M37 from ``vbp``) with an
+NMOS mirror (M40, M41). Each side can move ``dummy`` by 40 uA. The reservoir
+is its only compensation, so its loop has one dominant pole. R3 (1 kohm)
+between ``dummy`` and ``dummy_sense`` is the follower's injection point.
+The follower's loop gain is only about 15 dB at low frequency, because the
+idle up source and down sink load ``dummy`` with about 16 kohm. Its offset
+is therefore 4 to 6 mV at ``out`` of 0.3 V and -6 to -11 mV at 0.8 V.
+
+The PMOS mirror of the follower is 24u/1u so that its output device stays
+saturated with ``dummy`` at 0.8 V and a 1.08 V supply. The pump draws about
+0.47 mA at tt with both switches off, against 0.40 mA before the follower.
 
 The ports are listed below.
 
@@ -43,34 +58,56 @@ vdd     supply     1.08 to 1.32 V
 vss     supply     ground
 ======  =========  ==========================================================
 
-The results below come from cp_dc and cp_stab. Icp is the mean of the up and
-down currents over 0.3 to 0.8 V, and the supply current is taken with both
-switches off.
+1.1 PFD output drivers
+~~~~~~~~~~~~~~~~~~~~~~
 
-======  ========  ============  ==========  =========  =========  =======
-corner  Icp (uA)  mismatch (%)  idd (uA)    PM (deg)   fc (MHz)   T (dB)
-======  ========  ============  ==========  =========  =========  =======
-tt      294.3     0.046         400.6       75.5       9.24       64.8
-cold    284.9     0.053         383.2       83.4       9.14       77.3
-slow    287.4     0.075         388.8       75.0       6.62       69.9
-fast    299.7     0.052         407.9       74.8       12.12      62.4
-======  ========  ============  ==========  =========  =========  =======
+The PFD drives the pump's switch gates, about 50 fF on ``up`` and ``upb``
+(PMOS 20u/0.13u, ng 5) and 25 fF on ``dn`` and ``dnb`` (NMOS 10u/0.13u).
+The up and upb drivers are now 2u/4u with a 1u/2u inverter and a 1u pass
+gate before them. The PMOS of the upb driver (M36) is 2u, so the end of the
+up pulse is slowed, and the down drivers are 0.7u/1.4u. These two sizes
+trim the charge at zero phase error. The reset NAND pull-downs (M19, M20)
+are 0.9u so that the reset pulse stays near its former values. pfd_reset now
+loads the detector with the pump itself.
 
-Over 30 mismatch samples at tt the worst mismatch is 1.57%. Five samples at
-cold, slow and fast give 1.10%, 0.92% and 1.17%. Five samples of cp_stab at
-tt give a phase margin of 72.4 to 76.8 deg.
+1.2 Results
+~~~~~~~~~~~
 
-The loop gain was also simulated by hand with ``out`` at 0.3 and 0.8 V at
-all four corners. The lowest phase margin is 65.3 deg (fast, 0.8 V). In the
-cp_stab step, ``out`` jumps 0.5 V through 10 kohm and the replica follows
-within 5 mV after 100 ns at tt, without overshoot.
+The results below come from ``signoff sim signoff/pll.toml BENCH --corner
+X`` on the schematic netlists, with cp_charge run with ``--samples 0`` at
+each corner. Icp and the idle supply current are from cp_dc, the margins
+from cp_stab (least over ``out`` at 0.3, 0.55 and 0.8 V), and the gain
+error and zero-error charge from cp_charge.
 
-Note that the up source M6 (480u/2u) has about 0.3 pF on its drain. When a
-long one-sided pulse moves ``out`` quickly, that drain follows and takes part
-of the current. A scratch transient at tt into the filter, with 10 ns up
-pulses every 20 ns, delivered 280 uA at 0.57 V against 295 uA at DC. With
-lock-like 300 ps pulses on both switches, the filter gained 1.5 fC per
-cycle, which is 5 ps of Icp.
+======  ========  ============  ========  ========  ========  ==========  ========  =========
+corner  Icp (uA)  mismatch (%)  idd (uA)  PM (deg)  follower  gain error  Q0 (fC)   reset
+                                                    PM (deg)  (%)                   (ps)
+======  ========  ============  ========  ========  ========  ==========  ========  =========
+tt      294.3     0.048         474.4     87.3      90.2      9.85        1.96      240.4
+cold    284.9     0.053         431.6     94.5      88.5      8.50        -0.64     381.0
+slow    287.4     0.075         442.1     86.7      91.5      7.23        -3.27     380.1
+fast    299.7     0.054         488.6     86.3      85.4      13.78       2.94      160.4
+======  ========  ============  ========  ========  ========  ==========  ========  =========
+
+Two rows are missed: ``cp_gain_error`` at fast (13.78% against 10%) and
+``cp_zero_charge`` at slow (3.27 fC against 3 fC). In every corner the worst
+gain error is the 100 ps case, where the zero-error charge alone is up to 11%
+of Icp times the error. The charge at zero error depends on the output
+voltage: at 0.3 and 0.55 V it stays within -1.5 to +1.4 fC over the corners,
+at 0.8 V it runs from -3.27 fC (slow) to +2.94 fC (fast). With ``dummy``
+forced to ``out`` by an ideal source it was +4.3 fC at fast and 0.8 V, so the
+follower's offset is not its cause. Note that the gain error is taken
+against Icp times the phase error without removing the zero-error charge.
+With it removed, the worst case at slow is 7.3% (1 ns at 0.8 V).
+
+Over 30 mismatch samples cp_dc gives a worst mismatch of 1.78% at tt (1.96%
+at cold, 1.43% at slow and 2.21% at fast). Over the same number of samples
+at tt (``--samples 30``), cp_charge misses both of its rows. The zero-error
+charge runs from -5.44 to +6.57 fC with a standard deviation of 2.97 fC, and
+14 samples exceed 3 fC. The gain error runs from 6.0 to 27.4%, and 21
+samples exceed 10%. Icp spreads from 284.0 to 298.0 uA. Mismatch therefore
+costs far more than the corners, and its share between the detector, its
+drivers and the switches was not separated.
 
 Icp is 2.4% under 15 times 20 uA because the 1 Mohm of the testbench's
 current source draws about 0.47 uA from ``ib``.
@@ -195,12 +232,81 @@ comparison there was replaced by ``(a + b + abs(a - b)) / 2``. A vector made
 before a later analysis belongs to the earlier plot and is reached as
 ``ac1.name``.
 
+6.5 Steering node dragged to a rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``dummy`` floating, the idle source drove its own drain towards a rail
+and returned that charge with the opposite sign when its switch closed
+(30 to 51% of Icp times the error at fast). A follower alone falls short
+because ``dummy`` carries the whole pump current during a one-sided pulse.
+The follower and the 5 pF reservoir of section 1 hold it within 60 mV for
+1 ns. The planted fault ``tests/faults/cp_no_follower.patch`` removes both
+again, and cp_charge then gives a gain error of 93.1% and a zero-error
+charge of 5.11 fC at fast.
+
+6.6 Zero-error charge of -5.6 fC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drivers sized for 25 fF, the upb pulse was 20 ps shorter than the
+dn pulse at tt and the zero-error charge at 0.55 V was -5.6 fC at tt, -4.5
+fC at fast, -5.0 fC at cold and -9.0 fC at slow. Doubling the up side alone
+gave -6.8 to -1.9 fC. The charge moves with the strength of every stage
+and not in one direction, so the drivers were trimmed by runs of a
+zero-error transient at all four corners. The attempts at 0.55 V and 0.8 V
+are listed below.
+
+==============================================  =================  =================
+drivers (up, upb PMOS, down, pass gate)         Q0 at 0.55 V (fC)  Q0 at 0.8 V (fC)
+==============================================  =================  =================
+2u/4u, 4u, 1u/2u, 1u                            -6.8 to -1.9       not run
+3u/6u, 6u, 1u/2u, 1.5u                          -8.4 to -2.8       not run
+2u/4u, 4u, 0.7u/1.4u, 1u                        -5.9 to -1.6       not run
+2u/4u, 2u, 0.7u/1.4u, 1u (chosen)               -1.8 to 1.2        -3.3 to 2.9
+2u/4u, 1.5u, 0.7u/1.4u, 1u                      0.4 to 2.3         -0.1 to 4.3
+2u/4u, 1u, 1.2u/2.4u, 1u                        3.5 to 4.1         4.4 to 6.4
+2u/4u, 4u, 1u/2u, 0.5u                          -4.8 to -0.1       -12.3 to 0.0
+2u/4u, 4u, 1u/2u, 2u                            -10.9 to -3.4      -13.3 to -2.1
+==============================================  =================  =================
+
+The chosen set has the least magnitude found. A weak upb pull-up narrows the
+spread over the corners but moves every corner positive, and no size tried
+moved the corners back together. The spread at 0.8 V is what misses the two
+rows.
+
+6.7 Follower offset of -26 mV
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first follower had a 16u/2u PMOS mirror. At 0.8 V and 1.08 V its output
+device left saturation, and ``dummy`` sat 26 mV under ``out`` at slow, which
+gave -7.6 fC at zero error. Doubling the tail made it -68 mV. A 24u/1u
+mirror brought the offset to -10 mV.
+
+6.8 Charge testbench
+~~~~~~~~~~~~~~~~~~~~
+
+The first deck ran 3 minutes 39 s at tt because a 2 ps print step also
+limits ngspice's internal step. A 50 ps step changed no charge by more than
+0.3 fC and brought it to 67 s. Its 8 ns long-pulse cases lagged in every
+cycle, so the follower lost ``dummy`` to a rail, and the swing of the up
+source's drain moved ``vbp`` through its gate-drain capacitance, which read
+a down current of 275 uA at 0.8 V. The long pulse now lags in the third cycle
+alone and is read 1.5 to 2.5 ns after it starts. Note that an ngspice element
+whose name starts with ``f`` is a current-controlled source, which broke the
+first follower injection in cp_stab.
+
 7 Runs
 ------
 
-Each bench was run through the sign-off command at tt, cold, slow and fast.
-cp_dc was run with 5 and 30 mismatch samples at tt and with 5 at cold, slow
-and fast, and cp_stab with 5 at tt. The crossings, the loop gain at 0.3 and
-0.8 V, the pulse transients, the hold release and a supply ramp of the bias
-and pump together (settled within 1 us) were hand runs. No layout exists and
-nothing here is extracted. The pump was not run inside the whole loop.
+Each bench was run through the sign-off command at tt, cold, slow and fast,
+cp_charge with ``--samples 0``. cp_dc also ran its 30 mismatch samples at
+every corner. The PFD driver trims and the follower offsets were found with
+a scratch zero-error deck at all four corners, and the ideal holder of
+section 1.2 was a scratch run. The planted fault was applied to a copy of
+the tree and cp_charge run there at fast only. The crossings of section 5
+and the hand runs below were made before the follower was added and were
+not repeated.
+
+Before the follower, the crossings, the loop gain at 0.3 and 0.8 V, the
+pulse transients, the hold release and a supply ramp of the bias and pump
+together (settled within 1 us) were hand runs. No layout exists and nothing
+here is extracted. The pump was not run inside the whole loop.
