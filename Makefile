@@ -46,7 +46,7 @@ $(BUILD)/rtl/cal_ctrl.vvp: $(RTL)
 test:
 	tclsh tests/all.tcl
 
-lock: all
+lock: all layout
 	signoff sim signoff/pll.toml loop_tran --corner tt
 
 # Both configurations run even when the first fails, so CI reports both.
@@ -66,7 +66,7 @@ loop-accuracy: lock
 	tclsh benches/loop_accuracy.tcl | tee $(BUILD)/loop_accuracy.txt
 
 # every bench but loop_tran at the corner crossings; table in build/crossings.txt
-crossings: all
+crossings: all layout
 	tclsh benches/crossings.tcl | tee $(BUILD)/crossings.txt
 
 clean:

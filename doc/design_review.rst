@@ -144,6 +144,8 @@ columns. None of them eases a limit.
      - ``cp_charge`` with the project rows ``cp_gain_error`` and
        ``cp_zero_charge`` at every corner and over 30 samples at typical;
        the planted fault ``cp_no_follower`` must fail ``cp_gain_error``.
+       The gain row still misses at fast and both mismatch rows miss, so
+       they stand in ``signoff/pending``.
    * - DR-12
      - The PFD drivers were sized for 25 fF switch gates and ``pfd_reset``
        loaded them with 25 fF, while the pump's PMOS switches are about
@@ -165,7 +167,10 @@ columns. None of them eases a limit.
        ``lo_freq`` window.
      - The whole-loop figures are not shown resolved to their limits.
      - A tighter run of the same deck at typical.
-     - ``make loop-accuracy``, recorded in the integration notes.
+     - ``make loop-accuracy``, recorded in the integration notes. On the
+       first pump the two runs differed by 0.27 MHz, so the item is open
+       until the run on the current pump is recorded and CI's settings
+       follow it.
    * - DR-15
      - The arithmetic of the noise rows sat where no test reached it, and
        three factor-of-2 changes left every test passing.
@@ -209,16 +214,22 @@ columns. None of them eases a limit.
      - At ff, 1.32 V, -40 C with wcs passives, about 250 fF a side of tank
        wiring pushes band 0 under 2.60 GHz.
      - Blocks ``band_high`` at that crossing after extraction.
-     - A budget of 100 fF a side of drawn tank wiring.
+     - A budget of 100 fF a side of drawn tank wiring, and the fixed
+       capacitors CX1 and CX2 taken out of the core.
      - ``make layout`` prints the extracted capacitance on ``outp`` and
        ``outn``; ``make crossings`` runs ``vco_bands`` at that crossing.
+       The drawn core carries about 152 fF a side, and band 0 at that
+       crossing runs at 2594 MHz, so the item stands in
+       ``signoff/pending``.
    * - DR-22
      - At ss, 1.08 V, -40 C the bank's switch nodes are still settling in
        the count window after a bit is set.
      - Eats calibration margin at cold.
      - Not fixed yet; the error is measured.
      - ``bank_step`` prints the frequency error over the count window
-       after bit 3 is set, at every corner.
+       after bit 3 is set, at every corner (1.87 MHz, 0.06 of a count, at
+       cold on the extracted core, run ``signoff sim signoff/pll.toml
+       vco_op bank_step --corner cold``).
    * - DR-23
      - Fingers that do not share their diffusions lower every band by up
        to 140 MHz.

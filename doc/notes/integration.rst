@@ -132,5 +132,15 @@ the item stands in ``signoff/pending``.
     outside its 0.25 MHz window. The per-period mean of vctrl jumps by 4 mV
     within four cycles where the error changes sign, which points at the
     charge that the pump delivers on the short pulses near lock rather than
-    at the linear loop. Fix: open; the row ``lo_freq`` stands in
-    ``signoff/pending`` with this figure.
+    at the linear loop. A run of the reference buffer, PFD and pump at
+    fast confirmed it: with ``dummy`` floating, short pulses delivered 30
+    to 51% of their charge. Fix: a follower and a 5 pF reservoir hold
+    ``dummy`` at ``out`` (pump notes). Hand runs of ``signoff sim
+    signoff/pll.toml loop_tran --corner tt`` and ``--corner fast`` on the
+    new pump, with the VCO schematic, gave 2500.005 and 2499.95 MHz and
+    locked in 54 and 59 cycles.
+
+2.8 Whole-loop time-out
+    Cause: the pump's follower adds devices, and the same hand runs took
+    36.4 and 36.6 minutes with eight other simulations on the machine.
+    Fix: the bench's ``minutes`` is 55, 1.5 times that run.

@@ -4,7 +4,8 @@ An integer-N charge-pump PLL for a satellite-link radio on IHP SG13G2. It makes
 a 2.5 GHz differential local oscillator from a 50 MHz reference (N = 50) with
 1.2 V core devices, and at start-up it picks one of 16 VCO capacitor bands by
 a binary search before the loop closes. Every analog block is a transistor
-schematic of kit devices, the band search is SystemVerilog that runs inside
+schematic of kit devices, the VCO core is drawn in Magic and simulated from
+its extraction, the band search is SystemVerilog that runs inside
 ngspice through d_cosim, and the phase noise is an estimate from a superposed
 budget of each block's `.noise` spectrum.
 
@@ -75,14 +76,19 @@ each open row with its reason and best figure.
 ## 4 Use
 
 The tools are the ones on this machine: xschem, ngspice 45 with d_cosim,
-Icarus Verilog, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`).
+Icarus Verilog, Magic, netgen, KLayout with its Python module, Tcl 8.6 with
+tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
+`/opt/pdk`).
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the netlists and the logic, then runs the whole loop at typical and prints its figures |
-| `make check` | the test command: builds everything, runs the tcltest suites, then `signoff run signoff/pll.toml` |
+| `make lock` | builds the netlists, the logic and the drawn core, then runs the whole loop at typical and prints its figures |
+| `make check` | the test command: builds everything, runs the tcltest suites, then `signoff run` on `signoff/pll.toml` and `signoff/vco_core.toml` |
 | `make test` | the tcltest suites alone |
+| `make layout` | draws the VCO core with Magic into `build/layout/`, extracts it with `signoff extract`, merges its fingers and prints the tank wiring capacitance |
+| `make layout-png` | writes the layout picture `doc/vco_core_layout.png` |
+| `make loop-accuracy` | `make lock`, then the same deck with gear, reltol 1e-4 and a 10 ps step limit, and both runs' figures side by side (about two hours) |
+| `make crossings` | every bench but `loop_tran` and `lpf_ac` once at the five corner crossings, with a table of their rows |
 | `.ci/run` | CI: installs what it needs, runs `make check`, prints the open items, the whole-loop wall time and one count line |
 
 ## 5 Files
@@ -92,8 +98,9 @@ Icarus Verilog, Tcl 8.6 with tcllib, GNU make, and the IHP SG13G2 kit under
 | `cells/` | leaf schematics (xschem), the sources of every analog cell |
 | `spice/` | the top level `pll_core.spice` |
 | `rtl/` | `cal_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, their Tcl post scripts, and the command benches `vco_noise` and `budget` |
+| `benches/` | ngspice decks, their Tcl post scripts, the command benches `vco_noise` and `budget`, and the scripts of the longer runs |
+| `layout/` | Magic script of the VCO core, the finger merge of its extraction, and two KLayout helpers (EXTBlock, picture) |
 | `tcl/` | measurements, the Leeson fitter, the loop and jitter arithmetic |
-| `tests/` | tcltest suites; `cases/` for inputs the project writes |
-| `signoff/` | the configuration, the locked limits copy and `pending` |
+| `tests/` | tcltest suites; `cases/` for inputs the project writes; `faults/` for the planted faults |
+| `signoff/` | the two configurations, the locked limits copies and `pending` |
 | `doc/` | design review, design notes of each block group |
