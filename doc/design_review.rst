@@ -52,9 +52,9 @@ says so and the item stands in ``signoff/pending``.
      - PMOS pair cross-coupled through cap_cmim with rppd gate bias.
      - Project rows on ``vco_op`` at every corner: ``vco_tail_margin``
        (50 mV or more above Vdsat), ``vco_core_current`` (within 15% of
-       3 mA) and ``vco_start`` (band 15 from rest). The crossings (ss,
-       1.08 V, -40 C is the cold corner; ff, 1.08 V, 85 C) are hand runs
-       listed in the VCO notes, not CI rows.
+       3 mA) and ``vco_start`` (band 15 from rest). The crossings are
+       ``make crossings`` runs, recorded in the crossings notes, not CI
+       rows.
    * - DR-4
      - Short hold switches are nearly off passing 0.55 V from 1.08 V at ss
        and -40 C, so vctrl is near 0.2 V when the search starts.
@@ -96,8 +96,10 @@ says so and the item stands in ``signoff/pending``.
      - 220 cycles, only measured nodes saved, and the bench's ``minutes``
        set from a timed 10-cycle slice at cold.
      - Ten cycles at cold after the loop closed took 80 s, so the bench's
-       ``minutes`` is 44. CI prints the wall time of ``loop_tran`` at each
-       corner.
+       first ``minutes`` was 44. With the pump's follower and the extracted
+       core a loaded CI run took up to 49.4 minutes, and ``minutes`` is now
+       74 (integration notes). CI prints the wall time of ``loop_tran`` at
+       each corner.
    * - DR-9
      - Smaller errors: one divide-by-5 in the power table, the noise factor
        form, the calibrated offsets in the lock estimate, and interacting

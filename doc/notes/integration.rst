@@ -142,5 +142,8 @@ the item stands in ``signoff/pending``.
 
 2.8 Whole-loop time-out
     Cause: the pump's follower adds devices, and the same hand runs took
-    36.4 and 36.6 minutes with eight other simulations on the machine.
-    Fix: the bench's ``minutes`` is 55, 1.5 times that run.
+    36.4 and 36.6 minutes with eight other simulations on the machine. The
+    clean-clone ``.ci/run`` of commit e354112, on the extracted core and
+    with the crossings run sharing the machine, took 45.1 to 49.4 minutes a
+    corner against the 44-minute time-out of the first loop. Fix: the
+    bench's ``minutes`` is 74, 1.5 times the slowest of those corners.

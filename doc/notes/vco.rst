@@ -240,21 +240,52 @@ The gm margin in band 15 is (gm_n + gm_p) Rp / 2, with gm from the
 operating point and Rp from tank_ac at 2.19 GHz, where that band
 oscillates. It is 3.2 at tt, 2.6 at slow, 3.3 at cold and 4.0 at fast.
 
-In the CI run of ``signoff run signoff/pll.toml`` the vco_noise command gives
--112.6 dBc/Hz at 1 MHz at the slow corner, in band 6, which oscillates at
-2.537 GHz (tank Q 9.6 and Rp 364 ohm with the pair off, F 6.3, 1/f corner
-3.2 MHz, 0.78 V peak). The 1/f term is the largest, and the PMOS pair leads
-it, ahead of the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
+The vco_noise command reads the tank's loss as Re Y of the pair-off sweep at
+the oscillation frequency f0, and Q from the susceptance slope of the tank
+with the pair biased but not oscillating. ``signoff sim signoff/pll.toml
+vco_noise --corner slow`` on the schematic before the layout gave -113.6
+dBc/Hz at 1 MHz in band 6 (f0 2.537 GHz, biased tank resonance 2.622 GHz,
+3.4% above f0, Q 9.0, Rp 300.6 ohm, F 5.3, 1/f corner 3.15 MHz, 0.77 V
+peak). The bench fails where the two frequencies differ by more than 5%. The
+first reading, at the pair-off resonance, gave -112.6 dBc/Hz from Rp 364 ohm
+and Q 9.6. The 1/f term is the largest, and the PMOS pair leads it, ahead
+of the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
+
+Supply pushing comes from ``vco_push``: band 6, vctrl at 0.55 V, vdd moved
+by 10 mV each way. ``signoff sim signoff/pll.toml vco_push`` on the
+schematic gave the figures below.
+
+========  ===============  ========
+corner    pushing (MHz/V)  f0 (MHz)
+========  ===============  ========
+tt        -186             2504.4
+slow      -302.5           2536.9
+cold      -382             2557.3
+fast      -163.5           2478.9
+========  ===============  ========
+
+The ladder taps are not filtered. A hand AC at tt from vdd to the varactor
+bias puts the 50 MHz pushing near 0.22 of the DC figure, so a filter on the
+vdd tap (about 20 kohm and 2.4 pF) would lower a 50 MHz supply tone by about
+11 dB, but it leaves the DC pushing of the table unchanged. The pushing at
+cold is larger than the ladder explains, which points at the tail's
+headroom at ss and 1.08 V; that is not yet shown by a run.
 
 6 Testbenches
 -------------
 
-vco_bands runs one transient of 2.03 us at 25 ps, in which the band code
-steps through a Gray sequence and ``vctrl`` runs up and down in 50 mV steps.
-It writes ``band vctrl_v f_hz`` to ``bands.dat``, from four periods at the
-end of each step. It took 265 s at tt, 201 s at slow, 247 s at cold and
-244 s at fast. A fresh transient per point needs about 100 ns to settle
-within 0.3 MHz, which would cost several times more.
+vco_bands loops over the 16 codes in its ``.control`` block. Each code
+gets a transient of 230 ns from its own operating point, in which ``vctrl``
+steps from 0.30 to 0.80 V in 50 mV steps (150 ns at the first, 8 ns at each
+later one). It writes ``band vctrl_v f_hz`` to ``bands.dat``, from four
+periods at the end of each step, and took about 270 s at tt. Each band
+starts settled, so the spacing no longer carries the bank's settling after a
+code change, and the least overlap at tt read 3.23 against 2.80 from the
+earlier single transient.
+
+bank_step sets bit 3 at 100 ns, as the search sets its trial bit, and
+compares the mean frequency over 700 periods from 120 ns with the same band
+started settled. It prints ``step_error_mhz`` and ``step_error_counts``.
 
 vco_op prints ``tail_margin_mv``, ``core_ma`` and ``start_ns``, and for
 information ``core_idle_ma``, ``swing_v`` and ``tail_margin_osc_mv``. It runs

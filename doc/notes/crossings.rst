@@ -1,0 +1,77 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst  --  short benches at the corner crossings
+.. ---------------------------------------------------------------------------
+
+Corner crossings
+================
+
+1 Run
+-----
+
+``make crossings`` runs every bench but ``loop_tran`` and ``lpf_ac`` once,
+without mismatch, at the five crossings below. Each crossing starts from the
+CI corner whose transistor models it keeps, sets vdd and temperature with
+``--at``, and where its passives differ it includes
+``benches/crossings/passives_wcs.inc`` or ``passives_bcs.inc`` after the
+corner's model lines, which carry the kit's sheet resistances and MIM area
+factors of that passive corner.
+
+===========  ===========  ======  ======  ========
+crossing     transistors  vdd     temp    passives
+===========  ===========  ======  ======  ========
+ff_low_hot   ff           1.08 V  85 C    bcs
+ff_hot       ff           1.32 V  85 C    bcs
+ff_wcs_cold  ff           1.32 V  -40 C   wcs
+ss_bcs_cold  ss           1.08 V  -40 C   bcs
+ss_high_hot  ss           1.32 V  85 C    wcs
+===========  ===========  ======  ======  ========
+
+2 Results
+---------
+
+The table below is the output of ``make crossings`` on the circuits of commit
+e354112, with
+the VCO core simulated from its merged extraction and every other block from
+its schematic.
+
+====================  ======  ==========  ======  ===========  ===========  ===========
+row                   unit    ff_low_hot  ff_hot  ff_wcs_cold  ss_bcs_cold  ss_high_hot
+====================  ======  ==========  ======  ===========  ===========  ===========
+band_overlap          x       4.012       2.960   2.815        3.623        2.780
+band_low              GHz     2.225       2.198   2.102        2.311        2.158
+band_high             GHz     2.709       2.640   **2.588**    2.830        2.703
+band_tune_down        x       1.728       1.535   1.407        1.888        1.244
+band_tune_up          MHz     48.38       **29.67**  31.57     40.54        36.48
+vco_noise             dBc/Hz  -112.6      -112.8  not measured -114.9       -114.0
+jitter                ps      0.574       0.528   not measured 0.595        0.545
+vco_tail_margin       mV      222.4       449.8   459.5        118.9        324.5
+vco_core_current      mA      2.979       3.191   3.146        2.692        3.040
+vco_start             ns      7.53        7.18    5.22         5.18         8.30
+cp_mismatch           %       0.029       0.041   0.054        0.053        0.056
+cp_amp_pm             deg     78.7        78.3    97.9         87.3         88.7
+follower_pm           deg     91.1        89.2    87.1         87.2         90.8
+cp_gain_error         %       **10.22**   **10.31**  **14.11** 7.23         5.95
+cp_zero_charge        fC      1.81        1.88    2.98         0.84         1.39
+hold_switch_ron       ohm     116.1       84.1    55.5         303.9        125.0
+pfd_reset_width       ps      236.3       171.9   162.7        375.1        252.2
+div_ratio_low, high   x       50.000      50.000  50.000       50.000       50.000
+====================  ======  ==========  ======  ===========  ===========  ===========
+
+3 Misses
+--------
+
+Every block works at every crossing. The misses in bold are listed below,
+each kept in ``signoff/pending`` under its own project key.
+
+* ``band_high`` at ff_wcs_cold, 2588 MHz. The drawn tank nets carry about
+  152 fF a side against the 100 fF budget (VCO notes), and wcs MIM area
+  lowers every band further.
+* ``band_tune_up`` at ff_hot, 29.67 MHz against one count (31.25 MHz). The
+  schematic gave 32.0 MHz there before extraction. The extracted core's
+  varactor range above 0.55 V is thinnest at ff and 85 C.
+* ``vco_noise`` and ``jitter`` at ff_wcs_cold were not measured, because
+  the biased tank resonates at 2.636 GHz, 5.2% above the oscillation
+  (2.505 GHz), and the noise estimate refuses a tank read that far from
+  f0. The rows hold at the slow corner, where the specification puts them.
+* ``cp_gain_error`` at ff_low_hot, ff_hot and ff_wcs_cold, as at the fast
+  corner (pump notes).

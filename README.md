@@ -23,52 +23,63 @@ budget of each block's `.noise` spectrum.
 
 ## 2 Results
 
-The table below holds the figures of the CI run of `signoff run
-signoff/pll.toml` on a clean clone. Every figure is from the schematic
-netlists with estimated wire loads (nothing is drawn yet), except the jitter,
-which the budget's loop model computes from schematic block runs. Ranges
-cover the corners typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, 85 C), cold
-(ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C) where the limits name them.
+The table below holds the figures of a `.ci/run` on a clean clone of commit
+e354112 with an empty HOME (`signoff run signoff/pll.toml`). The VCO core is
+simulated from its drawn layout's merged extraction (`make layout`) in every
+bench; every other block is a schematic netlist with estimated wire loads.
+signoff's own table calls the rows "schematic" because the configuration is
+of kind models. The jitter is the budget's loop model built from those
+block runs. Ranges cover the corners typical (tt, 1.20 V, 27 C), slow (ss,
+1.08 V, 85 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C) where
+the limits name them.
 
 | row | limit | figure | bench, corners |
 |---|---|---|---|
-| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.167 MHz | loop_tran, tt |
-| lo_freq | 2500 MHz within 0.25 MHz | 2499.997 to 2500.167 MHz; fast 2500.416 MHz, not met | loop_tran, all four |
+| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.016 MHz | loop_tran, tt |
+| lo_freq | 2500 MHz within 0.25 MHz | 2499.984 to 2500.016 MHz | loop_tran, all four |
 | cal_cycles | 80 cycles or fewer | 74 | loop_tran, all four |
-| cal_vctrl | 0.3 to 0.8 V | 0.485 to 0.569 V | loop_tran, all four |
-| lock_cycles | 100 cycles or fewer | 71 | loop_tran, tt |
-| power | 12 mW or less | 6.32 mW | loop_tran, tt |
-| ref_spur (stretch) | -60 dBc or lower | -73.0 to -65.3 dBc; fast -53.8 dBc | loop_tran, all four |
-| band_overlap | 2 or more | 2.66 to 2.80 | vco_bands, all four |
-| band_low | 2.40 GHz or lower | 2.200 to 2.217 GHz | vco_bands, all four |
-| band_high | 2.60 GHz or higher | 2.731 to 2.889 GHz | vco_bands, all four |
-| band_tune_down (project) | one spacing or more | 1.30 to 1.44 spacings | vco_bands, all four |
-| band_tune_up (project) | 31.25 MHz or more | 34.7 to 47.5 MHz | vco_bands, all four |
-| vco_noise | -108 dBc/Hz or lower | -112.6 dBc/Hz | vco_noise, slow |
-| cp_mismatch | 5% or less | 0.046 to 0.075% | cp_dc, all four |
-| cp_mismatch_mc | 5% or less, 30 samples | 1.57% worst | cp_dc, tt |
-| cp_amp_pm | 45 deg or more | 74.8 to 83.4 deg | cp_stab, all four |
-| jitter | 3 ps or less | 0.71 ps | budget, slow (model) |
-| vco_tail_margin (project) | 50 mV or more | 92 to 450 mV | vco_op, all four |
-| vco_core_current (project) | 2.55 to 3.45 mA | 2.78 to 3.31 mA | vco_op, all four |
+| cal_vctrl | 0.3 to 0.8 V | 0.502 to 0.640 V | loop_tran, all four |
+| lock_cycles | 100 cycles or fewer | 55 | loop_tran, tt |
+| power | 12 mW or less | 6.25 mW | loop_tran, tt |
+| ref_spur (stretch) | -60 dBc or lower | -76.0 to -68.6 dBc; fast -50.0 dBc, not met | loop_tran, all four |
+| band_overlap | 2 or more | 3.14 to 3.43 | vco_bands, all four, extracted core |
+| band_low | 2.40 GHz or lower | 2.186 to 2.204 GHz | vco_bands, all four, extracted core |
+| band_high | 2.60 GHz or higher | 2.641 to 2.779 GHz | vco_bands, all four, extracted core |
+| band_tune_down (project) | one spacing or more | 1.45 to 1.71 spacings | vco_bands, all four, extracted core |
+| band_tune_up (project) | 31.25 MHz or more | 32.6 to 43.9 MHz | vco_bands, all four, extracted core |
+| vco_noise | -108 dBc/Hz or lower | -113.8 dBc/Hz | vco_noise, slow, extracted core |
+| vco_noise_extracted | -108 dBc/Hz or lower | -113.8 dBc/Hz | vco_noise in `signoff/vco_core.toml`, slow, extracted core |
+| cp_mismatch | 5% or less | 0.048 to 0.075% | cp_dc, all four |
+| cp_mismatch_mc | 5% or less, 30 samples | 1.78% worst | cp_dc, tt |
+| cp_amp_pm | 45 deg or more | 86.3 to 94.5 deg | cp_stab, all four |
+| follower_pm (project) | 45 deg or more | 85.4 to 91.5 deg | cp_stab, all four |
+| cp_gain_error (project) | 10% or less | 7.2 to 9.8%; fast 13.8%, not met | cp_charge, all four |
+| cp_zero_charge (project) | 3 fC or less | 0.64 to 2.94 fC; slow 3.27 fC, not met | cp_charge, all four |
+| cp_gain_error_mc, cp_zero_charge_mc (project) | as above, 30 samples | up to 27.4% and 6.57 fC, not met | cp_charge, tt |
+| jitter | 3 ps or less | 0.69 ps | budget, slow (model) |
+| vco_tail_margin (project) | 50 mV or more | 100 to 459 mV | vco_op, all four, extracted core |
+| vco_core_current (project) | 2.55 to 3.45 mA | 2.69 to 3.16 mA | vco_op, all four, extracted core |
+| vco_start (project) | 100 ns or less | 5.0 to 8.6 ns | vco_op, all four, extracted core |
 | hold_switch_ron (project) | 500 ohm or less | 56 to 304 ohm | hold_ron, all four |
-| pfd_reset_width (project) | 150 to 400 ps | 159 to 379 ps | pfd_reset, all four |
+| pfd_reset_width (project) | 150 to 400 ps | 160 to 381 ps | pfd_reset, all four |
 | div_ratio_low, div_ratio_high (project) | 50 | 50.000 | div_range, all four |
 
-Each whole-loop run took 23 to 28 minutes on one thread in that CI run.
-At fast the loop had not settled by the end of the run, so `lo_freq` stands
-in `signoff/pending` with its figure. At typical the first phase
-error after the divider restart was -0.15 ns. In the same run the budget's
-loop model, with the pump current, Kvco and control-input capacitance that
-it simulates, gives a margin of 58 deg at slow, and its largest terms are the pump (0.54 ps) and the
-reference path (0.28 ps). The model rows, the logic bench and flow, the
-layout and the planted faults are not built yet and stand in
-`signoff/pending`.
+The drawn core passes DRC and LVS in `signoff run signoff/vco_core.toml`.
+In the same CI run `loop_tran` took 49.4 minutes at typical, 45.1 at slow,
+48.8 at cold and 49.1 at fast, with the crossings and a tight loop run of
+`make loop-accuracy` sharing the machine. The first phase error after the
+divider restart was 0.13 to 0.64 ns. The planted pump fault cannot show a
+catch while `cp_gain_error` misses at fast, so it stands in
+`signoff/pending` with the pump rows. The model rows, the logic bench and
+flow, and their two planted faults are not built yet. The datasheet-only
+benches `vco_push` and `bank_step` have no rows, so `signoff run` does not
+run them; their figures are hand runs of `signoff sim` in the VCO notes and
+the design review.
 
 ## 3 Sign-off
 
 The project needs the `signoff` command, which judges every bench against the
-locked limits in `signoff/pll.limits.toml`. Only a last line of
+locked limits in `signoff/pll.limits.toml` and `signoff/vco_core.limits.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. While rows or parts stand in `signoff/pending`
 the verdict is `SIGNOFF OPEN`, which is not a sign-off. The pending list gives
 each open row with its reason and best figure.
