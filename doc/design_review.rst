@@ -211,6 +211,8 @@ columns. None of them eases a limit.
        with no wires.
      - A designer could not review the pump from its sheet.
      - The writer is removed and the ``.sch`` files are the sources.
+       ``cp.sch`` is redrawn as the circuit. ``vco_core.sch`` has its
+       layout changes but is still a grid of labelled devices.
      - Reading the sheets.
    * - DR-21
      - At ff, 1.32 V, -40 C with wcs passives, about 250 fF a side of tank
