@@ -60,8 +60,8 @@ check: all layout test
 # ----------------------------------------------------------------------------
 # Longer runs outside CI
 # ----------------------------------------------------------------------------
-# loop_tran at typical as CI runs it, then again with gear, reltol 1e-4 and a
-# 10 ps step limit; the table goes to build/loop_accuracy.txt.
+# loop_tran at typical as CI runs it, then again with a 5 ps step limit; the
+# table goes to build/loop_accuracy.txt.
 loop-accuracy: lock
 	tclsh benches/loop_accuracy.tcl | tee $(BUILD)/loop_accuracy.txt
 

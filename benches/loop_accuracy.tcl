@@ -2,8 +2,8 @@
 # loop_accuracy.tcl  --  whole loop at typical with tight integration
 # ----------------------------------------------------------------------------
 # Reruns the deck that `make lock` composed for loop_tran at typical, with
-# accurate = 1 (gear, reltol 1e-4, 10 ps step limit), in its own folder and
-# without the bench's time-out, then prints both runs' figures side by side.
+# accurate = 1 (5 ps step limit), in its own folder and without the bench's
+# time-out, then prints both runs' figures side by side.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set source_dir [file join $root build signoff pll.sim.loop_tran spec loop_tran tt]
 set run_dir [file join $root build loop_accuracy tt]
@@ -84,7 +84,7 @@ set tight [figures [list [file join $run_dir run.log] [file join $run_dir post.l
 dict set loose wall_min [wall_minutes [file join $source_dir wall.txt]]
 dict set tight wall_min [wall_minutes [file join $run_dir wall.txt]]
 
-puts [format "%-16s %14s %14s" figure "trap 5e-4" "gear 1e-4"]
+puts [format "%-16s %14s %14s" figure "10 ps limit" "5 ps limit"]
 set status 0
 foreach name {fout_mhz lock_cycles vctrl_v spur_dbc cal_cycles first_error_ns power_mw wall_min} {
     foreach run {loose tight} {

@@ -57,7 +57,10 @@ rdone   done 0 1meg
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.tran 20p {tstop} uic
+* Trapezoidal integration reads an LC oscillator slow by about (w h)^2 / 12,
+* so the step is held to 10 ps (VCO 0.2% slow, 0.6% at 20 ps), which keeps
+* the band search on the band that a converged run picks.
+.tran 20p {tstop} 0 10p uic
 .option method=trap reltol=5e-4
 .csparam tstop = {tstop}
 
@@ -65,17 +68,15 @@ rdone   done 0 1meg
 set num_threads=1
 
 * ngspice drops trtol to 1 when XSPICE devices are present, which triples the
-* time points; 7 is its own default, and the VCO frequency then stays within
-* 0.25% of a run with a five times tighter reltol.
+* time points. 7 is its own default, and the step limit sets the accuracy.
 set xtrtol=7
 
 save ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n vdd vsup#branch
 shell 'date +%s.%N > wall.txt'
 
-* make loop-accuracy: the same run with gear, reltol 1e-4 and a 10 ps step limit
+* make loop-accuracy: the same run with a 5 ps step limit (VCO 0.05% slow)
 if accurate > 0
-  option method=gear reltol=1e-4
-  tran 20p $&tstop 0 10p uic
+  tran 20p $&tstop 0 5p uic
 else
   run
 end

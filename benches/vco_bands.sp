@@ -47,8 +47,11 @@ cdivn   lon   0     30f
 * Small differential offset to start the oscillation
 .ic v(outp)=0.6 v(outn)=0.5
 
-.option method=gear reltol=1e-4
 .save v(outp) v(outn)
+
+* Trapezoidal steps of at most 5 ps keep the oscillation within 0.1% of a
+* 1 ps run. Gear at 25 ps read band 0 0.36% low.
+.option method=trap reltol=1e-4
 
 .csparam supply = {vdd}
 
@@ -71,7 +74,7 @@ while band < 16
   alter vbit1 dc = $&bit1
   alter vbit2 dc = $&bit2
   alter vbit3 dc = $&bit3
-  tran 25p 230n
+  tran 25p 230n 0 5p
   let vd = v(outp) - v(outn)
 
 * one frequency per step, from four periods at its end

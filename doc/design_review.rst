@@ -169,10 +169,12 @@ columns. None of them eases a limit.
        ``lo_freq`` window.
      - The whole-loop figures are not shown resolved to their limits.
      - A tighter run of the same deck at typical.
-     - ``make loop-accuracy``, recorded in the integration notes. On the
-       first pump the two runs differed by 0.27 MHz, so the item is open
-       until the run on the current pump is recorded and CI's settings
-       follow it.
+     - ``make loop-accuracy``, recorded in the integration notes. Gear at
+       10 ps reads the VCO 0.34% slow and trap at 20 ps 0.6%, so CI now
+       holds trap to 10 ps (0.19%) and the check runs 5 ps (0.05%). The
+       two runs agree within 0.03 MHz but chose adjacent bands, both
+       inside the search's window, and lock differs by 12 cycles, so the
+       item stays in ``signoff/pending``.
    * - DR-15
      - The arithmetic of the noise rows sat where no test reached it, and
        three factor-of-2 changes left every test passing.

@@ -49,8 +49,10 @@ cdivn   lon   0     30f
 * Small differential offset to start the oscillation
 .ic v(outp)=0.6 v(outn)=0.5
 
-.option method=gear reltol=1e-4
 .save v(outp) v(outn) i(vctl)
+
+* trapezoidal with a 5 ps limit, as vco_bands
+.option method=trap reltol=1e-4
 
 .control
 set num_threads=1
@@ -64,7 +66,7 @@ let cin = -1 / (2 * pi * 10e6 * imag(zin))
 echo "cin_f = $&cin"
 
 * tuning curve
-tran 25p 390n
+tran 25p 390n 0 5p
 let vd = v(outp) - v(outn)
 let lines = 0
 let k = 0

@@ -42,13 +42,15 @@ cdivn   lon   0     30f
 * Small differential offset to start the oscillation
 .ic v(outp)=0.6 v(outn)=0.5
 
-.option method=gear reltol=1e-4
 .save v(outp) v(outn)
+
+* trapezoidal with a 5 ps limit, as vco_bands
+.option method=trap reltol=1e-4
 
 .control
 set num_threads=1
 shell rm -f amp.dat
-tran 10p 60n 55n
+tran 10p 60n 55n 5p
 let vdiff = v(outp) - v(outn)
 wrdata amp.dat vdiff
 .endc

@@ -53,37 +53,70 @@ cold run, after the loop closed (cycles 200 to 210), took 80 s on one
 thread. Scaled to 220 cycles that is 29 minutes, and 1.5 times that gives
 the bench's ``minutes = 44``.
 
-The whole-loop figures were checked against a tighter integration of the
-same deck. ``make loop-accuracy`` reruns the deck that ``make lock`` composed
-at typical with ``accurate = 1``, which selects gear, reltol 1e-4 and a 10 ps
-step limit. The table below sets that run (the tight deck of commit 12efbd3,
-run by hand in ``build/loop_accuracy/tt`` with the post script of the bench)
-against the CI run at typical of the same circuits (commit e6440da). Both
-are schematic runs of the pump with its steering node floating.
+1.1 Integration accuracy
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-=====================  ==================  ==================
-figure                 trap, reltol 5e-4   gear, reltol 1e-4
-=====================  ==================  ==================
-cal_cycles             74                  74
-vctrl_v                0.530               0.501
-first_error_ns         -0.147              0.215
-lock_cycles            71                  not locked
-fout_mhz               2500.167            2499.902
-spur_dbc               -73.0               -52.9
-power_mw               6.32                6.32
-wall time (min)        27.4                90.8
-=====================  ==================  ==================
+The trapezoidal rule reads an LC oscillator slow by about (w h)^2 / 12 for a
+step h, and gear reads it slower. The VCO alone was run at tt on the merged
+extraction (band 8, vctrl at 0.55 V, 80 fF on the buffer outputs, frequency
+over 200 periods from the 100th) with the settings below. The errors are
+against the 1 ps run. The scratch decks are ``build/la/vcoconv`` of this
+session and are not kept.
 
-The two runs differ by 0.27 MHz in ``fout_mhz``, and the tight run had not
-locked by the end, so the CI settings do not resolve the loop to its
-limits. The tight run behaves as the fast corner did in CI, which points at
-the pump's charge on short pulses with ``dummy`` floating, and that error
-is integrated differently by the two methods.
-The tight run was repeated on the pump with its follower (VCO schematic):
-the CI settings gave 2500.005 MHz, lock in 54 cycles and vctrl 0.611 V in
-36.4 minutes, the tight run 2500.018 MHz, 62 cycles and 0.423 V in 126.8
-minutes. Frequency agrees within 0.1 MHz, lock differs by 8 cycles, so CI's
-settings must still change; the item stands in ``signoff/pending``.
+=============================  ===========  ========  ===============  =======
+setting                        f (MHz)      error     points in 130 ns  CPU (s)
+=============================  ===========  ========  ===============  =======
+trap, reltol 1e-5, 1 ps        2419.43      0         130072           89
+gear, reltol 1e-4, 2 ps        2418.77      -0.03%    65048
+trap, reltol 5e-4, 5 ps        2418.34      -0.05%    26020            14.1
+trap, reltol 5e-4, 7 ps        2417.24      -0.09%    18592            10.3
+trap, reltol 5e-4, 10 ps       2414.93      -0.19%    13021            8.2
+gear, reltol 1e-4, 10 ps       2411.13      -0.34%    17704
+gear, reltol 1e-4, 25 ps       2409.87      -0.40%    16273            13.4
+trap, reltol 5e-4, 20 ps       2404.90      -0.60%    7010             5.2
+=============================  ===========  ========  ===============  =======
+
+The CPU time of the 1 ps run is band 0's. At band 0 and 0.8 V the 1 ps run
+gave 2747.9 MHz, trap at 5 ps 2746.3 MHz and gear at 25 ps 2737.9 MHz
+(-0.36%). With trap the step limit alone sets the points, so reltol costs
+nothing there. ``vco_bands``, the transient of ``vco_noise`` and the tuning
+run of ``budget`` used gear with steps up to 25 ps and now use trap with a
+5 ps limit at the same cost. ``loop_tran`` used trap with the 20 ps step of
+its print interval, 0.6% slow, which is a fifth of a count of the band
+search. It now holds the step to 10 ps.
+
+The whole loop was then run at typical on the same circuits (extracted core,
+the pump with its follower, commit ce7c33b) with four settings. The 20 ps
+column is the CI run of e354112, the others are hand runs of the deck that
+``signoff sim`` composed, measured by the bench's post script. Wall times
+were taken with seven other simulations sharing the eight cores.
+
+=====================  =========  =========  ===========  =========
+figure                 20 ps      10 ps      gear, 10 ps  5 ps
+=====================  =========  =========  ===========  =========
+band chosen            not kept   4          5            5
+vctrl_v                           0.436      0.618        0.587
+first_error_ns                    -0.409     -0.007       -0.152
+lock_cycles            55         61         53           49
+fout_mhz               2500.016   2500.020   2500.006     2499.992
+spur_dbc                          -78.4      -74.3        -84.0
+wall time (min)        49.4       47.5       93.6         75.9
+=====================  =========  =========  ===========  =========
+
+The band is read from ``vctrl_v`` against the band table of ``vco_bands``
+at tt. The output frequency agrees within 0.03 MHz in every run. Lock does
+not agree, for a reason that no integration setting removes. At tt band 5
+runs at 2487 MHz at 0.55 V, 13 MHz under 2.5 GHz, so its trial count is
+79.6 on average and reads 79 or 80 by the VCO's phase in the window. The
+10 ps run read 80 and kept the bit. Both bands lie inside the window that
+the search allows (2.5 GHz less one count to 2.5 GHz plus one spacing), and
+the loop locks in 49 to 61 cycles from either. The 5 ps and gear runs,
+which both chose band 5, differ by 4 cycles. The band of the 20 ps run was
+not kept.
+``make loop-accuracy`` now sets the 10 ps run of ``make lock`` against the
+5 ps run. The item stays in ``signoff/pending`` until the two agree on the
+band or the comparison is taken over the count's phase, which is the
+model's worst case.
 
 2 Design failures
 -----------------
