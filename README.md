@@ -98,7 +98,7 @@ tcllib, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
 | `make test` | the tcltest suites alone |
 | `make layout` | draws the VCO core with Magic into `build/layout/`, extracts it with `signoff extract`, merges its fingers and prints the tank wiring capacitance |
 | `make layout-png` | writes the layout picture `doc/vco_core_layout.png` |
-| `make loop-accuracy` | `make lock`, then the same deck with gear, reltol 1e-4 and a 10 ps step limit, and both runs' figures side by side (about two hours) |
+| `make loop-accuracy` | `make lock`, then the same deck with a 5 ps step limit, and both runs' figures side by side (about two hours) |
 | `make crossings` | every bench but `loop_tran` and `lpf_ac` once at the five corner crossings, with a table of their rows |
 | `.ci/run` | CI: installs what it needs, runs `make check`, prints the open items, the whole-loop wall time and one count line |
 
