@@ -213,8 +213,7 @@ columns. None of them eases a limit.
        with no wires.
      - A designer could not review the pump from its sheet.
      - The writer is removed and the ``.sch`` files are the sources.
-       ``cp.sch`` is redrawn as the circuit. ``vco_core.sch`` has its
-       layout changes but is still a grid of labelled devices.
+       ``cp.sch`` and ``vco_core.sch`` are redrawn as the circuit.
      - Reading the sheets.
    * - DR-21
      - At ff, 1.32 V, -40 C with wcs passives, about 250 fF a side of tank
@@ -224,9 +223,10 @@ columns. None of them eases a limit.
        capacitors CX1 and CX2 taken out of the core.
      - ``make layout`` prints the extracted capacitance on ``outp`` and
        ``outn``; ``make crossings`` runs ``vco_bands`` at that crossing.
-       The drawn core carries about 152 fF a side, and band 0 at that
-       crossing runs at 2594 MHz, so the item stands in
-       ``signoff/pending``.
+       The drawing still carries 134 fF a side (112 fF that loads the
+       tank), over the budget, so the tank was rebalanced (smaller bank
+       switches, varactor devices moved to the middle section), and band 0
+       at that crossing now runs at 2639 MHz.
    * - DR-22
      - At ss, 1.08 V, -40 C the bank's switch nodes are still settling in
        the count window after a bit is set.

@@ -102,6 +102,19 @@ proc drop_m1 {x y1 y2} {
     rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
+# Via1 from a Metal1-only diffusion stripe to a Metal2 supply bus
+proc tie_m1 {x y1 y2} {
+    rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+}
+
+# Buses over a pair row whose contacts span lo to hi: the two tank buses on
+# Metal3 at the ends and the supply bus on Metal2 between them
+proc row_buses {lo hi {width 0.6} {gap 0.25}} {
+    list [list $lo [expr {$lo + $width}]] \
+        [list [expr {$lo + $width + $gap}] [expr {$hi - $width - $gap}]] \
+        [list [expr {$hi - $width}] $hi]
+}
+
 # Gate pad raised on Metal2 to a Metal3 bus
 proc gate_up {x yc w y1 y2} {
     rect metal2 [expr {$x - 0.13}] [expr {$yc + $w / 2.0}] [expr {$x + 0.13}] $y2
@@ -148,20 +161,21 @@ set md_x    -100.0
 # ----------------------------------------------------------------------------
 # One row of 62 fingers sharing diffusions, a dummy at each end.  Finger
 # pairs share a drain and follow A B B A, so both devices have one centroid.
-# The stripes of both pairs keep Metal1 only and the tank buses are kept
-# apart by a supply bus, to save wiring capacitance on the tank.
+# Contacts cover half of each NMOS finger and 60% of each PMOS finger,
+# since the Metal1 stripes beside the gates carried most of the wiring
+# capacitance of the tank.  The supply bus is Metal2 between the two tank
+# buses on Metal3.
 set nf 62
 device nrow sg13_lv_nmos 0 $yn w 5 l 0.4 nf $nf guard 1 topc 1 botc 0 conn_gates 0 \
-    viasrc 0 viadrn 0
+    diffcov 50 viasrc 0 viadrn 0
 
-set outp_bus [list [expr {$yn - 2.35}] [expr {$yn - 1.45}]]
-set vss_bus  [list [expr {$yn - 1.00}] [expr {$yn - 0.10}]]
-set outn_bus [list [expr {$yn + 0.35}] [expr {$yn + 1.25}]]
+lassign [row_buses [expr {$yn - 1.31}] [expr {$yn + 1.12}]] outp_bus vss_bus outn_bus
 set gate_a   [list [expr {$yn + 3.50}] [expr {$yn + 4.30}]]
 set gate_b   [list [expr {$yn + 5.50}] [expr {$yn + 6.30}]]
 set x0 [diff_x 0 0.4 $nf 0]
 set x1 [diff_x 0 0.4 $nf $nf]
-rect metal3 [expr {$x0 - 1.0}] {*}[lindex $vss_bus 0] [expr {$x1 + 1.0}] [lindex $vss_bus 1]
+set ring [ring_x 0.4 $nf]
+rect metal2 -$ring [lindex $vss_bus 0] $ring [lindex $vss_bus 1]
 foreach bus [list $outp_bus $outn_bus] {
     rect metal3 [expr {$x0 - 0.1}] [lindex $bus 0] [expr {$x1 + 0.1}] [lindex $bus 1]
 }
@@ -172,7 +186,7 @@ foreach bus [list $gate_a $gate_b] {
 for {set j 0} {$j <= $nf} {incr j} {
     set x [diff_x 0 0.4 $nf $j]
     if {$j % 2 == 1 || $j == 0 || $j == $nf} {
-        drop_m1 $x [expr {[lindex $vss_bus 0] + 0.05}] [expr {[lindex $vss_bus 1] - 0.05}]
+        tie_m1 $x {*}$vss_bus
     } elseif {((($j - 2) / 2) % 4) in {0 3}} {
         drop_m1 $x [expr {[lindex $outp_bus 0] + 0.05}] [expr {[lindex $outp_bus 1] - 0.05}]
     } else {
@@ -194,15 +208,15 @@ ring_tie 0 0.4 $nf 1 {*}$vss_bus
 # ----------------------------------------------------------------------------
 set nf 122
 device prow sg13_lv_pmos 0 $yp w 4 l 0.4 nf $nf guard 1 topc 1 botc 0 conn_gates 0 \
-    viasrc 0 viadrn 0
+    diffcov 60 viasrc 0 viadrn 0
 
-set poutp_bus [list [expr {$yp - 1.85}] [expr {$yp - 0.95}]]
-set tail_bus  [list [expr {$yp - 0.50}] [expr {$yp + 0.40}]]
-set poutn_bus [list [expr {$yp + 0.85}] [expr {$yp + 1.70}]]
+lassign [row_buses [expr {$yp - 1.255}] [expr {$yp + 1.065}]] poutp_bus tail_bus poutn_bus
 set gp1_bus   [list [expr {$yp + 3.20}] [expr {$yp + 4.00}]]
 set gp2_bus   [list [expr {$yp + 4.50}] [expr {$yp + 5.30}]]
 set x0 [diff_x 0 0.4 $nf 0]
 set x1 [diff_x 0 0.4 $nf $nf]
+set ring [ring_x 0.4 $nf]
+rect metal2 -$ring [lindex $tail_bus 0] $ring [lindex $tail_bus 1]
 foreach bus [list $poutp_bus $poutn_bus] {
     rect metal3 [expr {$x0 - 0.1}] [lindex $bus 0] [expr {$x1 + 0.1}] [lindex $bus 1]
 }
@@ -213,7 +227,7 @@ foreach bus [list $gp1_bus $gp2_bus] {
 for {set j 0} {$j <= $nf} {incr j} {
     set x [diff_x 0 0.4 $nf $j]
     if {$j % 2 == 1 || $j == 0 || $j == $nf} {
-        drop_m1 $x [expr {[lindex $tail_bus 0] + 0.05}] [expr {[lindex $tail_bus 1] - 0.05}]
+        tie_m1 $x {*}$tail_bus
     } elseif {((($j - 2) / 2) % 4) in {0 3}} {
         drop_m1 $x [expr {[lindex $poutp_bus 0] + 0.05}] [expr {[lindex $poutp_bus 1] - 0.05}]
     } else {
@@ -236,8 +250,10 @@ ring_tie 0 0.4 $nf 1 {*}$tail_bus
 set nf 58
 set vdd_bus [list [expr {$yt + 0.00}] [expr {$yt + 4.00}]]
 set ib_bus  [list [expr {$yt + 4.95}] [expr {$yt + 5.45}]]
-rect metal3 [expr {-$tail_x - [ring_x 0.26 $nf] - 0.7}] [lindex $tail_bus 0] \
-    [expr {$tail_x + [ring_x 0.26 $nf] + 0.7}] [lindex $tail_bus 1]
+foreach side {-1 1} {
+    rect metal3 [expr {$side * ([ring_x 0.4 122] - 0.9)}] [lindex $tail_bus 0] \
+        [expr {$side * ($tail_x + [ring_x 0.26 $nf] + 0.7)}] [lindex $tail_bus 1]
+}
 rect metal3 [expr {$md_x - 0.5}] [lindex $ib_bus 0] \
     [expr {$tail_x + [ring_x 0.26 $nf]}] [lindex $ib_bus 1]
 foreach side {-1 1} {
@@ -329,7 +345,7 @@ stack 3.0 $bottom 2 3
 rect metal3 2.5 $bottom 3.5 $vbp_y
 stack 3.0 $top 2 4
 rect metal4 2.5 $top 3.5 [lindex $vss_bus 1]
-stack 3.0 [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}] 3 4
+stack [diff_x 0 0.4 62 35] [expr {([lindex $vss_bus 0] + [lindex $vss_bus 1]) / 2.0}] 2 4 0.25
 
 set rg_y 8.3
 foreach side {-1 1} name {rg1 rg2} bus [list $gp1_bus $gp2_bus] {
@@ -423,9 +439,9 @@ set vctrl_x 74.6
 set rv_x    37.0
 set gv_x    38.4
 set sections {
-    1 125.0 24.1 38 3 vb1
-    2 149.8 21.5 29 2 vb2
-    3 176.4 28.3 38 3 vdd
+    1 125.0  24.1 38 3 vb1
+    2 151.35 24.6 38 2 vb2
+    3 178.2  25.1 30 3 vdd
 }
 set vctrl_rows {}
 foreach {k yc side_a nf rows tap} $sections {
@@ -509,7 +525,7 @@ foreach {k yc side_a nf rows tap} $sections {
 }
 foreach side {-1 1} {
     rect metal3 [expr {$side * ($vctrl_x - 0.3)}] [expr {125.0 - 3.6}] \
-        [expr {$side * ($vctrl_x + 0.3)}] [expr {176.4 + 3.6}]
+        [expr {$side * ($vctrl_x + 0.3)}] [expr {178.2 + 3.6}]
 }
 set vctrl_y [expr {125.0 + 2.0}]
 rect metal3 [expr {-$vctrl_x - 0.3}] [expr {$vctrl_y - 0.3}] [expr {$vctrl_x + 0.3}] [expr {$vctrl_y + 0.3}]
@@ -526,37 +542,41 @@ set bank_y0   197.6
 set bit_of {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3}
 set inverter_x -45.0
 
+# Switch finger width with its node rows, gate strap and ring inset.  The
+# node rows must stay inside the finger's Metal2 stripes.
+set switch_w   3.75
+set sp_y      -1.35
+set sn_y       0.05
+set strap_y    1.86
+set ring_in    2.28
+
 for {set r 0} {$r < 15} {incr r} {
     set yc [expr {$bank_y0 + $r * $unit_pitch}]
     set k [lindex $bit_of $r]
     mim cb${k}p$r -$tank_x $yc 9.1
     mim cb${k}n$r $tank_x $yc 9.1
-    device ms$k.$r sg13_lv_nmos 0 $yc w 5 l 0.13 nf 4 guard 1 topc 1 botc 0 conn_gates 1
+    device ms$k.$r sg13_lv_nmos 0 $yc w $switch_w l 0.13 nf 4 guard 1 topc 1 botc 0 conn_gates 1
 
     # Switch diffusions alternate between the two plates
-    rect metal3 -3.6 [expr {$yc - 2.3}] 1.12 [expr {$yc - 1.4}]
-    rect metal3 -1.12 [expr {$yc - 0.5}] 3.6 [expr {$yc + 0.4}]
+    rect metal3 -3.6 [expr {$yc + $sp_y - 0.35}] 1.12 [expr {$yc + $sp_y + 0.35}]
+    rect metal3 -1.12 [expr {$yc + $sn_y - 0.35}] 3.6 [expr {$yc + $sn_y + 0.35}]
     for {set j 0} {$j <= 4} {incr j} {
-        set x [diff_x 0 0.13 4 $j]
-        if {$j % 2 == 0} {
-            drop $x [expr {$yc - 2.25}] [expr {$yc - 1.45}]
-        } else {
-            drop $x [expr {$yc - 0.45}] [expr {$yc + 0.35}]
-        }
+        set y [expr {$yc + ($j % 2 == 0 ? $sp_y : $sn_y)}]
+        drop [diff_x 0 0.13 4 $j] [expr {$y - 0.3}] [expr {$y + 0.3}]
     }
-    stack -2.8 [expr {$yc - 1.85}] 3 5
-    stack 2.8 [expr {$yc - 0.05}] 3 5
-    rect metal5 [expr {-$tank_x + 5.15}] [expr {$yc - 2.67}] -2.8 [expr {$yc - 1.03}]
-    rect metal5 2.8 [expr {$yc - 0.87}] [expr {$tank_x - 5.15}] [expr {$yc + 0.77}]
+    stack -2.8 [expr {$yc + $sp_y}] 3 5
+    stack 2.8 [expr {$yc + $sn_y}] 3 5
+    rect metal5 [expr {-$tank_x + 5.15}] [expr {$yc + $sp_y - 0.82}] -2.8 [expr {$yc + $sp_y + 0.82}]
+    rect metal5 2.8 [expr {$yc + $sn_y - 0.82}] [expr {$tank_x - 5.15}] [expr {$yc + $sn_y + 0.82}]
 
     # Gate strap and riser to the bit line
-    rect metal2 -0.9 [expr {$yc + 2.5}] 0.9 [expr {$yc + 2.77}]
-    rect metal2 -0.3 [expr {$yc + 2.5}] 0.3 [expr {$yc + 3.5}]
+    rect metal2 -0.9 [expr {$yc + $strap_y}] 0.9 [expr {$yc + $strap_y + 0.27}]
+    rect metal2 -0.3 [expr {$yc + $strap_y}] 0.3 [expr {$yc + 3.5}]
     stack 0 [expr {$yc + 3.5}] 2 4
 
     # Guard rings chained on Metal1 up the axis
     if {$r < 14} {
-        rect metal1 1.35 [expr {$yc + 2.9}] 1.61 [expr {$yc + $unit_pitch - 2.9}]
+        rect metal1 1.35 [expr {$yc + $ring_in}] 1.61 [expr {$yc + $unit_pitch - $ring_in}]
     }
 }
 
@@ -572,8 +592,8 @@ for {set k 0} {$k < 4} {incr k} {
 
     # Bit and switch-node lines
     rect metal4 -0.4 [expr {$yc + 3.5}] 0.4 [expr {$y_end + 3.5}]
-    rect metal4 -3.2 [expr {$yc - 1.85}] -2.4 [expr {max($y_end - 1.85, $y_res + 0.5)}]
-    rect metal4 2.4 [expr {$yc - 0.05}] 3.2 [expr {max($y_end - 0.05, $y_res + 0.5)}]
+    rect metal4 -3.2 [expr {$yc + $sp_y}] -2.4 [expr {max($y_end + $sp_y, $y_res + 0.5)}]
+    rect metal4 2.4 [expr {$yc + $sn_y}] 3.2 [expr {max($y_end + $sn_y, $y_res + 0.5)}]
 
     # Bias resistors to the inverted bit
     foreach side {-1 1} suffix {p n} {
@@ -618,7 +638,7 @@ for {set k 0} {$k < 4} {incr k} {
 }
 
 # Switch rings to vss over the top of the bank
-set ring_top [expr {$bank_y0 + 14 * $unit_pitch + 2.9}]
+set ring_top [expr {$bank_y0 + 14 * $unit_pitch + $ring_in}]
 rect metal1 1.35 $ring_top 1.61 361.0
 stack 1.2 361.5 1 5
 rect metal5 [expr {-$rail_vss - 0.8}] 361.0 1.2 362.0

@@ -57,18 +57,31 @@ pfd_reset_width       ps      236.3       171.9   162.7        375.1        252.
 div_ratio_low, high   x       50.000      50.000  50.000       50.000       50.000
 ====================  ======  ==========  ======  ===========  ===========  ===========
 
+The VCO core was then redrawn and its tank rebalanced (VCO notes, sections
+4 and 5), and ``tclsh benches/crossings.tcl vco_bands`` ran the band rows
+again on its merged extraction, with the trapezoidal integration that
+vco_bands now uses. The other rows of the table above were not rerun.
+
+====================  ======  ==========  ======  ===========  ===========  ===========
+row                   unit    ff_low_hot  ff_hot  ff_wcs_cold  ss_bcs_cold  ss_high_hot
+====================  ======  ==========  ======  ===========  ===========  ===========
+band_overlap          x       3.951       3.161   2.866        3.396        2.757
+band_low              GHz     2.246       2.220   2.122        2.336        2.182
+band_high             GHz     2.762       2.695   2.639        2.882        2.756
+band_tune_down        x       1.821       1.498   1.386        1.901        1.322
+band_tune_up          MHz     47.44       34.26   34.49        37.01        37.13
+====================  ======  ==========  ======  ===========  ===========  ===========
+
 3 Misses
 --------
 
-Every block works at every crossing. The misses in bold are listed below,
-each kept in ``signoff/pending`` under its own project key.
+Every block works at every crossing. The misses in bold are listed below.
+Those still open are kept in ``signoff/pending`` under their own project
+keys.
 
-* ``band_high`` at ff_wcs_cold, 2588 MHz. The drawn tank nets carry about
-  152 fF a side against the 100 fF budget (VCO notes), and wcs MIM area
-  lowers every band further.
-* ``band_tune_up`` at ff_hot, 29.67 MHz against one count (31.25 MHz). The
-  schematic gave 32.0 MHz there before extraction. The extracted core's
-  varactor range above 0.55 V is thinnest at ff and 85 C.
+* ``band_high`` at ff_wcs_cold (2588 MHz) and ``band_tune_up`` at ff_hot
+  (29.67 MHz) missed on the first drawing. Both are met on the redrawn
+  core, at 2639 MHz and 34.26 MHz.
 * ``vco_noise`` and ``jitter`` at ff_wcs_cold were not measured, because
   the biased tank resonates at 2.636 GHz, 5.2% above the oscillation
   (2.505 GHz), and the noise estimate refuses a tank read that far from

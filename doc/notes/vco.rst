@@ -5,11 +5,16 @@
 VCO notes
 =========
 
-Except in section 4, every figure below was simulated on the schematic
-netlists with estimated wire loads, before the layout took CX1 and CX2 out, through ``signoff sim ... --schematic`` or by hand with the
-corner headers. Corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V,
-85 C), cold (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, -40 C). The crossing
-named fasthot is ff at 1.08 V and 85 C with res and cap bcs, run by hand.
+Sections 4 and 5 and the operating point and noise figures of section 6 come
+from the drawn core, simulated from the merged extraction that ``make
+layout`` writes, with the schematic buffer and the lumped inductor around
+it. The other figures were simulated on the schematic netlists with
+estimated wire loads, before the layout, through ``signoff sim ...
+--schematic`` or by hand with the corner headers. Corners are typical (tt,
+1.20 V, 27 C), slow (ss, 1.08 V, 85 C), cold (ss, 1.08 V, -40 C) and fast
+(ff, 1.32 V, -40 C). The five crossings are those of the crossings notes.
+The crossing named fasthot is ff at 1.08 V and 85 C with res and cap bcs,
+run by hand.
 
 1 Core (vco_core)
 -----------------
@@ -21,29 +26,37 @@ cross-coupled through CC1 and CC2 (2.4 pF each). Its gates sit at ``vbp``, a
 third of the tank common mode, taken by RS1 and RS2 (10 kohm) and RB
 (2.6 kohm) and fed to the gates through RG1 and RG2 (2.6 kohm). The PMOS
 tail, two halves MT1 and MT2 of 58 x 10/0.26 um, mirrors the diode MD
-(2 x 4/0.26 um) at ``ib``, so the 20 uA that the bias block sinks from ``ib`` becomes 3.0 mA of tail current.
-Both pairs use L = 0.4 um because their flicker noise sets the 1/f^3 corner
-of the estimate, and the longer channel quarters it.
+(2 x 4/0.26 um) at ``ib``, so the 20 uA that the bias block sinks from ``ib``
+becomes 3.0 mA of tail current. Both pairs use L = 0.4 um because their
+flicker noise sets the 1/f^3 corner of the estimate, and the longer channel
+quarters it.
 
 The tank holds the inductor between ``outp`` and ``outn``, the band bank and
-three varactor sections. The fixed MIM pair CX1 and CX2 was taken out when
-the core was drawn (section 4). Each bank bit i holds 2^i units of 124 fF per side in
-series with an NMOS switch of 2^i x 20 um. The bit is inverted inside the
+three varactor sections. Each bank bit i holds 2^i units of 124 fF per side
+in series with an NMOS switch of 2^i x 15 um. The bit is inverted inside the
 cell, and 10 kohm resistors take the switch nodes to the inverted bit, so an
 off switch is held at vdd and its junctions are reverse biased. A high bit
-turns its switch on and adds capacitance.
+turns its switch on and adds capacitance. An off unit still adds about
+15 fF a side through the switch's junctions and the switch nodes' wiring
+(with the earlier 20 um switch), the largest fixed load of band 0, so the
+switch is kept as small as start-up allows (section 5). Its on-branch Q at
+2.5 GHz is about 16 at slow, against 21 with 20 um and 10 with 10 um, from a
+hand AC of one unit with its bias resistors.
 
 The varactors are inversion-mode NMOS devices with drain and source on
 ``vctrl`` and the gate AC-coupled to the tank. The three sections hold 57,
-29 and 57 devices of 2/0.5 um per side, coupled through 0.87, 0.69 and
-1.2 pF, 1.6 to 2.5 times their inverted capacitance. Raising ``vctrl``
+38 and 45 devices of 2/0.5 um per side, coupled through 0.87, 0.91 and
+0.95 pF, 1.6 to 2.5 times their inverted capacitance. Raising ``vctrl``
 depletes them, so the frequency rises with ``vctrl``. The sections are
 biased at about 0.46 vdd, 0.76 vdd and vdd. In large signal each section
 gives a dome-shaped Kvco over about 0.5 V of ``vctrl``, and the staggered
-domes add up to a flat one. The two lower biases come from a 12 kohm ladder
-(100 uA) with 2.4 pF decoupling, and every gate resistor is 5.2 kohm. Low
-source resistance matters here. The gate nodes move whenever the amplitude,
-the band or ``vctrl`` changes, and the frequency follows them until they
+domes add up to a flat one. A section turns over near its gate bias less a
+threshold, so at ff and 85 C the top section turns over above 0.8 V and the
+middle one carries the tuning above 0.55 V, while at ss the top section
+carries it. The two lower biases come from a 12 kohm ladder (100 uA) with
+2.4 pF decoupling, and every gate resistor is 5.2 kohm. Low source
+resistance matters here. The gate nodes move whenever the amplitude, the
+band or ``vctrl`` changes, and the frequency follows them until they
 settle.
 
 The ports are listed below.
@@ -60,12 +73,20 @@ vdd     supply     1.08 to 1.32 V
 vss     supply     ground
 ======  =========  ==========================================================
 
-The cell draws 3.1 mA at typical, of which 3.0 mA is the tail, 100 uA the
-varactor ladder and 20 uA the diode. The control input loads the filter
-with 1.4 pF at 0.8 V, 1.9 pF at 0.55 V and 3.0 pF at 0.3 V
-while oscillating (band 4, tt, charge of a 50 mV step of ``vctrl``). At the
-operating point without oscillation it is 0.9 to 3.4 pF over the corners,
-the most at fast and 0.3 V.
+The cell draws 3.0 mA at typical, of which 2.9 mA is the tail, 100 uA the
+varactor ladder and 20 uA the diode. With the earlier sections of 57, 29
+and 57 devices (2% more gate area than now) the control input loaded the
+filter with 1.4 pF at 0.8 V, 1.9 pF at 0.55 V and 3.0 pF at 0.3 V while
+oscillating (band 4, tt, charge of a 50 mV step of ``vctrl``), and 0.9 to
+3.4 pF at the operating point without oscillation, the most at fast and
+0.3 V.
+
+The sheet ``cells/vco_core.sch`` is drawn as the circuit: the tail and its
+mirror at the top, the two cross-coupled pairs with CC1, CC2 and the ``vbp``
+divider between them, the ladder and the three sections on the right, and
+the four bank bits along the bottom, each with its inverter, plates, switch
+and bias resistors. Only supplies and ports are labels, apart from ``tail``,
+which the benches probe as ``xcore.tail``.
 
 2 Tank inductor (vco_ind)
 -------------------------
@@ -128,128 +149,183 @@ Each pair is one row of fingers that share their diffusions, 62 fingers of
 dummy finger at each end whose gate is tied to its guard ring. Fingers go in
 drain-sharing pairs in the order A B B A, which puts both devices on one
 centroid within a thirtieth of a finger pitch. The NMOS row sits in the
-substrate and the PMOS row in its own n-well at ``tail``. The varactor
-sections are rows of 1/0.5 um fingers, the bank has one unit a row with the
-switch on the axis between its two plates, and each bit's bias resistors lie
-in the gap above its first row.
+substrate and the PMOS row in its own n-well at ``tail``. The contacts cover
+the middle half of each NMOS finger and the middle 60% of each PMOS finger.
+Over that span the two tank buses run on Metal3, 0.6 um wide, at its two
+ends, and the source bus (``vss`` or ``tail``) runs on Metal2 between them,
+so the Metal1 stripes beside the gates are short and no supply bus faces a
+tank bus on its own level. The diffusion beyond the contacts is silicided,
+and its resistance is not extracted. The varactor sections are rows of
+1/0.5 um fingers (three rows of 38, two of 38 and three of 30), the bank has
+one unit a row with its 4 x 3.75/0.13 um switch on the axis between its two
+plates, and each bit's bias resistors lie in the gap above its first row.
 
-The schematic was changed to match the drawing. The tail became two halves,
-each 40 um capacitor (CC1, CC2, CL1, CL2) became four 20 um units because
-the kit's MIM generator draws no side over 30 um, the diode got two fingers,
-and the bank inverters were widened to 2 and 1 um so that their diffusions
-take contacts. The estimated wire loads CWP, CWN and CWC were removed, since
-the extraction replaces them, and CX1 and CX2 were taken out to pay for the
-drawn wiring.
+The schematic follows the drawing. The tail is two halves, each 40 um
+capacitor (CC1, CC2, CL1, CL2) is four 20 um units (m = 4 on the sheet)
+because the kit's MIM generator draws no side over 30 um, the diode has two
+fingers, and the bank inverters are 2 and 1 um wide so that their diffusions
+take contacts. The estimated wire loads CWP, CWN and CWC and the fixed pair
+CX1 and CX2 were removed when the core was drawn, since the extraction
+replaces the first and the drawn wiring paid for the second.
 
 The check of the drawing is ``signoff run signoff/vco_core.toml``, which
-ended SIGNOFF PASS with zero DRC errors, an LVS match and the VCO noise
-estimate of the extracted core at -113.8 dBc/Hz at the slow corner
-(band 5, 2.507 GHz, tank Q 9.2, F 5.3). Magic extracts one device a finger,
-so ``layout/merge_fingers.tcl`` writes the netlist that is simulated, with
-the fingers of each device merged into one device of summed width, finger
-count and junction areas. All 938 fingers become 24 devices, the four
-shorted dummies are dropped and every capacitor is kept. In the band 0
-transient below at tt, the merged netlist ran in 12 s at 2716.3 MHz and
-Magic's own netlist in 187 s at 2724.8 MHz.
+ended SIGNOFF PASS with zero DRC errors, an LVS match, the planted layout
+fault caught by LVS and the VCO noise estimate of the extracted core at
+-113.1 dBc/Hz at the slow corner (section 6). Magic extracts one device a
+finger, so ``layout/merge_fingers.tcl`` writes the netlist that is
+simulated, with the fingers of each device merged into one device of summed
+width, finger count and junction areas. All 926 fingers become 24 devices,
+the four shorted dummies are dropped and every capacitor is kept. In a
+band 0 transient at tt of the earlier drawing, the merged netlist ran in
+12 s at 2716.3 MHz and Magic's own netlist in 187 s at 2724.8 MHz.
 
 The extracted capacitance of the drawn wiring, as ``make layout`` prints it,
-is given below.
+is given below with its parts, counted by net in a hand extraction of the
+same GDS with the commands of ``signoff extract``. The last column is the
+part that lies across a capacitor of the same branch (bank switch nodes,
+varactor gates and ``gp2``), which barely moves the frequency. ``vctrl``
+carries 151.1 fF, of which 56.1 fF is to vss and the rest to the varactor
+gates.
 
-======  ==========  ===================================================
-net     wiring      largest parts
-======  ==========  ===================================================
-outp    153.7 fF    66 fF to vss, 29 fF to tail, 15 fF to outn
-outn    151.2 fF    similar, mirrored
-vctrl   153.1 fF    56 fF to vss, the rest to the varactor gates
-======  ==========  ===================================================
+======  ==========  ========  =========  ==========  ==============
+net     wiring      to vss    to tail    to outn     across a cap
+======  ==========  ========  =========  ==========  ==============
+outp    133.7 fF    57.6 fF   17.5 fF    16.9 fF     35.7 fF
+outn    130.4 fF    53.0 fF   17.2 fF    16.9 fF     similar
+======  ==========  ========  =========  ==========  ==============
 
-This is over the 100 fF a side of the design review (DR-21). About 60 fF of
-it is inside the pair rows, in the diffusion stripes next to their sources
-and in the gates of the cross-coupled NMOS pair.
+By region, ``outp`` has 71.8 fF in the pair rows, 16.1 fF over the coupling
+capacitors, 13.6 fF over the varactor sections and 32.2 fF over the bank
+(the same GDS cut after each region). The load that the tank sees, to vss
+and tail, twice that to ``outn`` and the 3.6 fF to ``gp1``, is 112 fF a
+side against 131 fF in the earlier drawing, whose wiring read 153.7 fF on
+``outp``. Both stay over the 100 fF a side of the design review (DR-21), and
+section 5 pays for the rest in the tank.
 
-The frequency of band 0 at 0.8 V was compared by hand in a short transient
-(core, vco_ind and vco_buf with 80 fF loads, frequency over 50 periods
-after 60 periods), between the committed schematic before the layout (with
-CX1, CX2 and the wire loads) and the merged extraction. The drop is listed
-below.
+5 Bands of the drawn core
+-------------------------
 
-========================  =========  =========  =======
-corner                    schematic  extracted  drop
-========================  =========  =========  =======
-tt, 1.20 V, 27 C          2816.3     2716.3     100.0
-fast (ff, 1.32 V, -40 C)  2733.6     2646.1      87.5
-ff, 1.32 V, -40 C, wcs    2671.9     2594.0      77.9
-========================  =========  =========  =======
+The earlier drawing missed two rows at the crossings: ``band_high`` at
+ff_wcs_cold (band 0 at 0.8 V, 2588 MHz) and ``band_tune_up`` at ff_hot
+(band 15, 29.67 MHz above 0.55 V), both read with the gear integration that
+vco_bands then used. The pair rows of section 4 alone moved them by 6.7 and
+0.23 MHz, so the tank was rebalanced as well. The bank switch went from 20
+to 15 um a unit, which takes capacitance out of every off unit, and the
+middle varactor section grew from 29 to 38 devices while the top one shrank
+from 57 to 45, each coupling capacitor scaled with its section. At ff the
+top section adds its inverted capacitance at 0.8 V and little tuning
+(section 1), so moving devices from it to the middle section raises band 0
+and the tuning above 0.55 V together. At ss the top section carries that
+tuning, and there it had 37 to 45 MHz against 31.25 MHz.
 
-Frequencies are in MHz. At the crossing of ff with wcs passives band 0 ends
-6 MHz under the 2.60 GHz of ``band_high``, so that crossing still fails
-after extraction (section 8).
+The attempts are listed below. Row 0 is the earlier drawing and row 1 that
+of section 4. Rows 2 to 10 are edits of the merged extraction of row 1,
+tried before they were drawn, and rows A and B were drawn. Each figure is a
+hand run of the vco_bands deck cut to the band named, with the corner's
+model lines and, at a crossing, its passives include. Frequencies are in
+MHz, and every run used the trapezoidal integration of the present deck.
+Rows A and B read the same in the crossings run.
 
-The vco_bands deck was also run by hand on the merged extraction at tt and
-fast, with the project's post script. Its figures are listed below.
+=====  ==============================================  ===========  =========  ===========
+row    change                                          band 0,      band 15    band 15,
+                                                       0.8 V,       above      0.3 V,
+                                                       ff_wcs_cold  0.55 V,    ss_bcs_cold
+                                                                    ff_hot
+=====  ==============================================  ===========  =========  ===========
+0      earlier drawing                                 2593.7       28.97      not run
+1      pair rows of section 4                          2600.4       29.20      not run
+2      1, switch 10 um                                 2618.1       29.53      not run
+3      1, bank unit 8.5 um                             2602.8       31.24      not run
+4      2, bank unit 8.5 um                             2619.9       31.41      not run
+5      4, section 2 x 1.5                              2601.5       40.88      2362.3
+6      2, bank unit 8.0 um                             2621.6       33.00      2422.8
+7      4, section 2 x 1.3                              2608.9       37.19      2370.8
+8      2, section 2 x 1.3, section 3 x 0.8             2634.2       34.78      2344.3
+9      2, section 2 x 1.2, section 3 x 0.85            2631.1       32.94      2343.4
+10     2, section 2 x 1.3, section 3 x 0.7             2647.8       34.54      2354.5
+A      8 drawn as 38 and 45 devices, switch 10 um      2662.9       34.81      2346.9
+B      A with a 15 um switch                           2638.9       34.26      2336.3
+=====  ==============================================  ===========  =========  ===========
 
-======  =======  =======  =======  =========  =========  ==========  =============
+Row 6 lifts band 15 above the 2.40 GHz of ``band_low`` at ss_bcs_cold, and
+row 10 left 33.3 MHz of tuning above 0.55 V in band 15 at cold (37.1 MHz in
+row 8), so row 8 was drawn. Drawn with the 10 um switch (row A), it read
+29 MHz above row 8 in band 0, because the smaller switch also shrank its
+drawn switch nodes, which the edit of row 2 left as they were. Row A cut
+the start-up margin (section 8.16), so the drawn switch is 15 um (row B).
+
+``signoff sim signoff/pll.toml vco_bands --corner C --samples 0`` on the
+extracted core of row B gave the figures below. The tuning columns are the
+least over all 16 bands, and Kvco is the local slope at 2.5 GHz.
+
+======  =======  =======  =======  =========  =========  ==========  ==========
 corner  overlap  fmin     fmax     down min   up min     down over   Kvco at
         (x)      (GHz)    (GHz)    (MHz)      (MHz)      spacing     2.5 GHz
-======  =======  =======  =======  =========  =========  ==========  =============
-tt      3.43     2.200    2.710    31.2       43.9       1.45        178 to 246
-fast    3.14     2.203    2.641    30.1       32.6       1.54        166 to 232
-======  =======  =======  =======  =========  =========  ==========  =============
+======  =======  =======  =======  =========  =========  ==========  ==========
+tt      3.38     2.218    2.764    35.5       43.9       1.55        210 to 243
+slow    3.16     2.214    2.823    40.7       41.7       1.61        150 to 245
+cold    3.01     2.231    2.831    43.5       35.7       1.70        175 to 259
+fast    3.20     2.223    2.693    31.5       35.8       1.52        153 to 238
+======  =======  =======  =======  =========  =========  ==========  ==========
 
-Both corners still cover 2.40 to 2.60 GHz, and the least tuning above
-0.55 V at fast is 32.6 MHz against the 31.25 MHz of ``band_tune_up``.
+``tclsh benches/crossings.tcl vco_bands`` gave the crossing figures below,
+on the same netlists.
 
-5 Results
----------
+==============  ======  ==========  ======  ===========  ===========  ===========
+row             unit    ff_low_hot  ff_hot  ff_wcs_cold  ss_bcs_cold  ss_high_hot
+==============  ======  ==========  ======  ===========  ===========  ===========
+band_overlap    x       3.951       3.161   2.866        3.396        2.757
+band_low        GHz     2.246       2.220   2.122        2.336        2.182
+band_high       GHz     2.762       2.695   2.639        2.882        2.756
+band_tune_down  x       1.821       1.498   1.386        1.901        1.322
+band_tune_up    MHz     47.44       34.26   34.49        37.01        37.13
+==============  ======  ==========  ======  ===========  ===========  ===========
 
-The band table comes from vco_bands through the project's post script. The
-tuning columns are the least over all 16 bands, and Kvco is the local slope
-at 2.5 GHz.
+Every band row holds at every crossing. The least margins are 39 MHz over
+``band_high`` at ff_wcs_cold, 3.0 MHz over ``band_tune_up`` at ff_hot and
+64 MHz under ``band_low`` at ss_bcs_cold.
 
-======  =======  =======  =======  =========  =========  ==========  =============
-corner  overlap  fmin     fmax     down min   up min     down over   Kvco at
-        (x)      (GHz)    (GHz)    (MHz)      (MHz)      spacing     2.5 GHz
-======  =======  =======  =======  =========  =========  ==========  =============
-tt      2.80     2.210    2.814    34.7       47.5       1.30        184 to 263
-slow    2.66     2.200    2.875    41.4       42.2       1.41        188 to 267
-cold    2.78     2.217    2.889    39.4       40.2       1.44        175 to 253
-fast    2.68     2.216    2.731    32.4       34.7       1.34        184 to 248
-======  =======  =======  =======  =========  =========  ==========  =============
-
-In the bands that calibration can pick (f at 0.55 V within -31 and
-+33 MHz of 2.5 GHz) the tuning is at least 42.9 MHz down and 47.8 MHz up at
-every corner. The least tuning of the table lies in bands 12 to 15, below
-2.3 GHz.
+6 Operating point and noise
+---------------------------
 
 The operating point and start-up come from vco_op in band 15. The margin
 is the tail's Vsd less its Vdsat at the operating point, the current is
 averaged while oscillating, and the start-up runs from a 1 mV kick to 90%
-of the final amplitude.
+of the final amplitude. ``signoff sim signoff/pll.toml vco_op --corner C
+--samples 0`` on the extracted core gave the figures below.
 
 ========  ============  ==========  ==========  =================
 corner    margin (mV)   core (mA)   start (ns)  amplitude (V pk)
 ========  ============  ==========  ==========  =================
-tt        265           3.10        5.8         0.74
-slow      92            2.91        8.1         0.69
-cold      114           2.78        5.4         0.76
-fast      450           3.31        4.5         0.76
-fasthot   210           3.14        7.0         0.64
+tt        274           2.98        6.3         0.70
+slow      100           2.80        8.5         0.64
+cold      120           2.69        5.4         0.73
+fast      459           3.16        4.9         0.73
 ========  ============  ==========  ==========  =================
+
+At fasthot the schematic before the layout gave 210 mV, 3.14 mA, 7.0 ns and
+0.64 V (hand run).
 
 The gm margin in band 15 is (gm_n + gm_p) Rp / 2, with gm from the
 operating point and Rp from tank_ac at 2.19 GHz, where that band
-oscillates. It is 3.2 at tt, 2.6 at slow, 3.3 at cold and 4.0 at fast.
+oscillates. On the schematic before the layout it was 3.2 at tt, 2.6 at
+slow, 3.3 at cold and 4.0 at fast. Rp of band 15 at slow, as 1/Re Y of a
+hand tank_ac run on the extracted core, is 229 ohm for the earlier drawing
+and 218 ohm now, which scales the slow margin to about 2.5.
 
 The vco_noise command reads the tank's loss as Re Y of the pair-off sweep at
 the oscillation frequency f0, and Q from the susceptance slope of the tank
-with the pair biased but not oscillating. ``signoff sim signoff/pll.toml
-vco_noise --corner slow`` on the schematic before the layout gave -113.6
-dBc/Hz at 1 MHz in band 6 (f0 2.537 GHz, biased tank resonance 2.622 GHz,
-3.4% above f0, Q 9.0, Rp 300.6 ohm, F 5.3, 1/f corner 3.15 MHz, 0.77 V
-peak). The bench fails where the two frequencies differ by more than 5%. The
-first reading, at the pair-off resonance, gave -112.6 dBc/Hz from Rp 364 ohm
-and Q 9.6. The 1/f term is the largest, and the PMOS pair leads it, ahead
-of the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
+with the pair biased but not oscillating. The bench fails where the two
+frequencies differ by more than 5%. In ``signoff run
+signoff/vco_core.toml`` on the extracted core it gave -113.5 dBc/Hz at
+1 MHz at slow, in band 6 (f0 2.524 GHz, biased tank resonance 2.592 GHz,
+2.7% above f0, Q 8.8, Rp 290.7 ohm, F 5.1, 1/f corner 3.10 MHz, 0.75 V
+peak), against -113.8 dBc/Hz for the earlier drawing.
+On the schematic before the layout it gave -113.6 dBc/Hz in band 6 (Q 9.0,
+Rp 300.6 ohm, F 5.3, 1/f corner 3.15 MHz, 0.77 V peak), and a first
+reading at the pair-off resonance gave -112.6 dBc/Hz from Rp 364 ohm and
+Q 9.6. The 1/f term is the largest, and the PMOS pair leads it, ahead of
+the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
 
 Supply pushing comes from ``vco_push``: band 6, vctrl at 0.55 V, vdd moved
 by 10 mV each way. ``signoff sim signoff/pll.toml vco_push`` on the
@@ -271,7 +347,8 @@ vdd tap (about 20 kohm and 2.4 pF) would lower a 50 MHz supply tone by about
 cold is larger than the ladder explains, which points at the tail's
 headroom at ss and 1.08 V; that is not yet shown by a run.
 
-6 Testbenches
+
+7 Testbenches
 -------------
 
 vco_bands loops over the 16 codes in its ``.control`` block. Each code
@@ -306,10 +383,10 @@ with the pair off. The command therefore picks its band as the calibration
 does, from the oscillation frequency of amp_tran runs, and takes Q and Rp
 from that band's pair-off tank, which resonates above f0.
 
-7 Design failures
+8 Design failures
 -----------------
 
-7.1 Kick through .ic displaced the coupling nodes
+8.1 Kick through .ic displaced the coupling nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An initial condition of 0.8 V across the tank started the oscillation at
@@ -318,7 +395,7 @@ away from their bias. The frequency was 60 MHz off and took 100 ns to
 settle. The benches now start from a 0.1 V offset, or a 2 fC current kick in
 vco_op.
 
-7.2 High-impedance varactor bias
+8.2 High-impedance varactor bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first bias legs (10 to 20 uA through NMOS diodes and up to 31 kohm)
@@ -327,7 +404,7 @@ time constants near 100 ns. A band switch left the frequency drifting by
 several MHz. The legs were replaced by the 12 kohm ladder, and the gate
 resistors went from 20.8 to 5.2 kohm, which costs about 3% of tank Q.
 
-7.3 Slow PMOS gate and mirror nodes
+8.3 Slow PMOS gate and mirror nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 RG1 and RG2 at 20.8 kohm with a 42 kohm sense divider took 50 ns to settle,
@@ -335,13 +412,13 @@ and a 21 kohm RC filter on the tail gate added another. RG went to
 2.6 kohm, the divider to 10 and 2.6 kohm, and the tail gate was tied to the
 diode directly.
 
-7.4 PMOS coupling capacitor too small
+8.4 PMOS coupling capacitor too small
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 216 fF coupling capacitor against a 0.4 pF PMOS gate gave the PMOS pair
 only 30% of the tank swing. CC1 and CC2 are now about three times the gate.
 
-7.5 Tail in triode
+8.5 Tail in triode
 ~~~~~~~~~~~~~~~~~~
 
 A tail of 600 um at L = 0.13 um ran in triode at cold (Vsd 90 mV against a
@@ -349,7 +426,7 @@ Vdsat of 130 mV) and gave 1.5 mA. The tail is now 1160 um at
 L = 0.26 um, and the PMOS gates sit at a third of the tank common mode,
 which leaves 92 mV of margin at slow.
 
-7.6 Single varactor section
+8.6 Single varactor section
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One section gives a dome-shaped Kvco in large signal, with the slope at
@@ -357,7 +434,7 @@ One section gives a dome-shaped Kvco in large signal, with the slope at
 The top section cannot be centred above about 0.65 V at 1.08 V, because its
 gate bias cannot exceed vdd, so Kvco falls near 0.8 V at slow and cold.
 
-7.7 Flicker corner of the pair
+8.7 Flicker corner of the pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With L = 0.13 um pairs the 1/f corner of the pair noise was 12 MHz, and the
@@ -366,7 +443,7 @@ estimate was -108.9 dBc/Hz at slow, at the limit. Pairs at L = 0.4 um give
 band). The larger gates took most of the fixed tank
 capacitance.
 
-7.8 Control load above 2 pF
+8.8 Control load above 2 pF
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kept sections load ``vctrl`` with 3.0 pF at 0.3 V while oscillating. A
@@ -378,14 +455,14 @@ tuning above 0.55 V fell to 32.3 MHz at cold and the least Kvco at slow to
 the pole moves from 45 to 35 MHz between 2 and 3 pF, which costs about
 0.5 deg at a 1.3 MHz crossover.
 
-7.9 Supply in the control language
+8.9 Supply in the control language
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``.param vdd`` is not a vector in ``.control``, so ``alter`` on the band
 sources failed. The band code is now a ``.param`` changed with
 ``alterparam`` and ``reset``, or a PWL written with ``{vdd}``.
 
-7.10 Guard rings too close to the gates
+8.10 Guard rings too close to the gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With gate contacts on one side only, the generator's guard ring left pSD
@@ -393,7 +470,7 @@ within 0.3 um of every gate on the other side, which gave 243 pSD.i and
 698 pSD.j errors in the kit's deck. The rings are now drawn 0.13 um further
 out (``set_y_to_guard 0.35``).
 
-7.11 Metal2 gate strap on 1 um fingers
+8.11 Metal2 gate strap on 1 um fingers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The generator's gate strap with Metal2 on every diffusion of the 1 um
@@ -402,18 +479,18 @@ only from the generator, and the script adds the vias and Metal2 it needs.
 The single-finger diode had the same fault at its gate pad and now has two
 fingers.
 
-7.12 Wiring capacitance of the pair rows
+8.12 Wiring capacitance of the pair rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first complete drawing had 210 fF on ``outp``, of which 37 fF to
 ``outn`` and 49 fF to ``tail``, and band 0 at 0.8 V fell from 2825.7 to
 2638.3 MHz at tt. Metal2 on every diffusion stripe of the pairs and
 ``outp`` and ``outn`` buses side by side were the largest parts. The pair
-stripes now keep Metal1 only, a supply bus runs between the two tank buses
-of each row, and CX1 and CX2 were taken out, which gave the figures of
-section 4.
+stripes were left with Metal1 only, a supply bus was run between the two
+tank buses of each row, and CX1 and CX2 were taken out, which gave 153.7 fF
+on ``outp`` (the earlier drawing of section 4).
 
-7.13 Checks of the drawn core
+8.13 Checks of the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 LVS refused the schematic while it held the ideal wire loads, so they were
@@ -423,23 +500,56 @@ includes. ``signoff extract`` refuses to run while the merged netlist named
 by ``extracted`` is missing, so ``make layout`` empties that name while it
 extracts.
 
-8 Open items
+8.14 Contacts shortened without moving the buses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut of the pair contacts to half a finger left the ``outp`` bus
+of the NMOS row below the shorter Metal1, so the drains of MN1 lost their
+bus and the wiring read 69.6 fF on ``outp`` for the wrong reason. The
+device count of the extraction showed it. The buses are now placed from the
+contacted span (``row_buses``).
+
+8.15 Bank unit too small for band_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bank unit of 8.0 um (106 fF) with the halved switch raised the tuning
+above 0.55 V in band 15 at ff_hot to 33.0 MHz, but band 15 at 0.3 V read
+2422.8 MHz at ss_bcs_cold, over the 2.40 GHz of ``band_low`` (section 5,
+row 6). The unit stays at 9.1 um, and the tuning comes from the varactor
+sections instead.
+
+8.16 Switch halved below the start-up aim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of section 5 used a 10 um switch a unit. Band 0 read
+2662.9 MHz at ff_wcs_cold, but the on-branch Q fell to 10 at slow, Rp of
+band 15 at slow fell from 229 to 199.5 ohm, and the noise estimate at slow
+to -113.1 dBc/Hz. The gm margin scales to about 2.3 against the 2.5 aim.
+The switch is now 15 um, which keeps 39 MHz over ``band_high`` there.
+
+9 Open items
 ------------
 
 The items below miss the design aims or were not run.
 
+- The drawn wiring is 133.7 fF on ``outp`` against the 100 fF a side of the
+  design review (DR-21). Without the parts that lie across a capacitor the
+  tank sees 112 fF, and section 5 pays for it in the tank.
+- The source and drain resistance of the partly contacted pair fingers is
+  not extracted, since the extraction takes capacitance only.
+- The gm margin at slow in band 15 is about 2.5, at the aim, scaled from
+  the schematic margin by the extracted Rp. It was not recomputed from the
+  operating point of the extracted core.
 - The control input exceeds 2 pF below about 0.55 V (3.0 pF oscillating
-  at tt and 3.4 pF at the fast operating point, both at 0.3 V).
-- The least tuning below 0.55 V is 34.7 MHz at tt and 32.4 MHz at fast
-  (band 15), and above it 34.7 MHz at fast, under the 43 MHz aim in the
-  lowest bands, though above one spacing and 31.25 MHz.
-- vco_bands takes 3.5 to 4.5 minutes at one corner, against about two.
-- The gm margin at slow in band 15 is 2.6, close to the 2.5 aim.
+  at tt and 3.4 pF at the fast operating point, both at 0.3 V, with the
+  earlier sections).
+- The least tuning below 0.55 V is 35.5 MHz at tt and 31.5 MHz at fast, and
+  above it 35.8 MHz at fast and 34.3 MHz at ff_hot, under the 43 MHz aim in
+  the lowest bands, though above one spacing and 31.25 MHz.
+- vco_bands takes 3.5 to 4.5 minutes at one corner on an idle machine,
+  against about two.
 - The simulated varactor Q assumes the quasi-static PSP model, which leaves
   out channel resistance at L = 0.5 um.
-- vco_bands was not run at the crossings. vco_op was run at fasthot and at
-  cold (which is ss at 1.08 V and -40 C).
-- Band 0 of the extracted core at 0.8 V is 2594.0 MHz at ff, 1.32 V,
-  -40 C with wcs passives, 6 MHz under ``band_high``, and the drawn wiring
-  is 153.7 fF on ``outp`` against the 100 fF budget. vco_bands ran on the
-  extracted core at tt and fast only.
+- Only vco_bands was run at the crossings on the present core. The pushing
+  of section 6 and the control load of section 1 come from the earlier
+  sizing.
