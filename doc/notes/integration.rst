@@ -14,44 +14,28 @@ outputs reach the analog blocks through ``sg13g2_buf_2`` cells inside
 ----------------
 
 ``loop_tran`` starts with every node at 0 V on a 100 ns supply ramp, holds
-reset for 20 reference cycles and runs 220 cycles in all. The typical column
-below is the run of ``signoff sim signoff/pll.toml loop_tran --corner tt``.
-The cold column is a hand run of the same deck with the cold corner's model
-sections, temperature and supply, measured by the same post script.
+reset for 20 reference cycles and runs 220 cycles in all.
 
-=====================  ===========  ===========
-figure                 tt           cold
-=====================  ===========  ===========
-cal_cycles             74           74
-band chosen            6 (0110)     7 (0111)
-hold_error_mv          -0.29        -0.90
-first_error_ns         -0.147       0.590
-lock_cycles            71           88
-vctrl_v                0.530        0.485
-fout_mhz               2500.17      2500.02
-power_mw               6.32         5.06
-spur_dbc               -73.0        -65.3
-wall time (min)        29.9         28.5
-=====================  ===========  ===========
-
-The CI run of ``signoff run signoff/pll.toml`` on a clean clone gave the
-whole-loop figures below at every corner.
+The CI run of ``signoff run signoff/pll.toml`` on a clean clone of commit
+ed4bceb (extracted VCO core, 10 ps step limit) gave the whole-loop figures
+below at every corner.
 
 =====================  ===========  ===========  ===========  ===========
 figure                 tt           slow         cold         fast
 =====================  ===========  ===========  ===========  ===========
 cal_cycles             74           74           74           74
-vctrl_v                0.530        0.569        0.485        0.512
-lock_cycles            71           52           88           not locked
-fout_mhz               2500.167     2499.997     2500.017     2500.416
-spur_dbc               -73.0        -66.5        -65.3        -53.8
-wall time (min)        27.4         22.6         28.1         26.7
+vctrl_v                0.435        0.594        0.649        0.597
+first_error_ns         -0.446       0.251        0.281        0.241
+lock_cycles            57           47           62           54
+fout_mhz               2500.008     2500.021     2500.042     2499.963
+spur_dbc               -80.1        -71.6        -72.9        -83.3
+wall time (min)        48.2         46.8         48.1         48.3
 =====================  ===========  ===========  ===========  ===========
 
-The bench's time-out follows from a timed slice. Ten reference cycles of the
-cold run, after the loop closed (cycles 200 to 210), took 80 s on one
-thread. Scaled to 220 cycles that is 29 minutes, and 1.5 times that gives
-the bench's ``minutes = 44``.
+The bench's ``minutes = 96`` is 1.5 times an estimate of the slowest corner
+made before that run (47.5 minutes at typical on a loaded machine, times the
+1.36 of the slowest corner over typical in the CI run of e354112). The CI
+run took at most 48.3 minutes.
 
 1.1 Integration accuracy
 ~~~~~~~~~~~~~~~~~~~~~~~~

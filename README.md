@@ -24,7 +24,7 @@ budget of each block's `.noise` spectrum.
 ## 2 Results
 
 The table below holds the figures of a `.ci/run` on a clean clone of commit
-e354112 with an empty HOME (`signoff run signoff/pll.toml`). The VCO core is
+ed4bceb with an empty HOME (`signoff run signoff/pll.toml`). The VCO core is
 simulated from its drawn layout's merged extraction (`make layout`) in every
 bench; every other block is a schematic netlist with estimated wire loads.
 signoff's own table calls the rows "schematic" because the configuration is
@@ -35,20 +35,20 @@ the limits name them.
 
 | row | limit | figure | bench, corners |
 |---|---|---|---|
-| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.016 MHz | loop_tran, tt |
-| lo_freq | 2500 MHz within 0.25 MHz | 2499.984 to 2500.016 MHz | loop_tran, all four |
+| lo_freq_tt | 2500 MHz within 0.25 MHz | 2500.008 MHz | loop_tran, tt |
+| lo_freq | 2500 MHz within 0.25 MHz | 2499.963 to 2500.042 MHz | loop_tran, all four |
 | cal_cycles | 80 cycles or fewer | 74 | loop_tran, all four |
-| cal_vctrl | 0.3 to 0.8 V | 0.502 to 0.640 V | loop_tran, all four |
-| lock_cycles | 100 cycles or fewer | 55 | loop_tran, tt |
+| cal_vctrl | 0.3 to 0.8 V | 0.435 to 0.649 V | loop_tran, all four |
+| lock_cycles | 100 cycles or fewer | 57 | loop_tran, tt |
 | power | 12 mW or less | 6.25 mW | loop_tran, tt |
-| ref_spur (stretch) | -60 dBc or lower | -76.0 to -68.6 dBc; fast -50.0 dBc, not met | loop_tran, all four |
-| band_overlap | 2 or more | 3.14 to 3.43 | vco_bands, all four, extracted core |
-| band_low | 2.40 GHz or lower | 2.186 to 2.204 GHz | vco_bands, all four, extracted core |
-| band_high | 2.60 GHz or higher | 2.641 to 2.779 GHz | vco_bands, all four, extracted core |
-| band_tune_down (project) | one spacing or more | 1.45 to 1.71 spacings | vco_bands, all four, extracted core |
-| band_tune_up (project) | 31.25 MHz or more | 32.6 to 43.9 MHz | vco_bands, all four, extracted core |
-| vco_noise | -108 dBc/Hz or lower | -113.8 dBc/Hz | vco_noise, slow, extracted core |
-| vco_noise_extracted | -108 dBc/Hz or lower | -113.8 dBc/Hz | vco_noise in `signoff/vco_core.toml`, slow, extracted core |
+| ref_spur (stretch) | -60 dBc or lower | -83.3 to -71.6 dBc | loop_tran, all four |
+| band_overlap | 2 or more | 3.01 to 3.38 | vco_bands, all four, extracted core |
+| band_low | 2.40 GHz or lower | 2.214 to 2.231 GHz | vco_bands, all four, extracted core |
+| band_high | 2.60 GHz or higher | 2.693 to 2.831 GHz | vco_bands, all four, extracted core |
+| band_tune_down (project) | one spacing or more | 1.52 to 1.70 spacings | vco_bands, all four, extracted core |
+| band_tune_up (project) | 31.25 MHz or more | 35.7 to 43.9 MHz | vco_bands, all four, extracted core |
+| vco_noise | -108 dBc/Hz or lower | -113.5 dBc/Hz | vco_noise, slow, extracted core |
+| vco_noise_extracted | -108 dBc/Hz or lower | -113.5 dBc/Hz | vco_noise in `signoff/vco_core.toml`, slow, extracted core |
 | cp_mismatch | 5% or less | 0.048 to 0.075% | cp_dc, all four |
 | cp_mismatch_mc | 5% or less, 30 samples | 1.78% worst | cp_dc, tt |
 | cp_amp_pm | 45 deg or more | 86.3 to 94.5 deg | cp_stab, all four |
@@ -56,25 +56,26 @@ the limits name them.
 | cp_gain_error (project) | 10% or less | 7.2 to 9.8%; fast 13.8%, not met | cp_charge, all four |
 | cp_zero_charge (project) | 3 fC or less | 0.64 to 2.94 fC; slow 3.27 fC, not met | cp_charge, all four |
 | cp_gain_error_mc, cp_zero_charge_mc (project) | as above, 30 samples | up to 27.4% and 6.57 fC, not met | cp_charge, tt |
-| jitter | 3 ps or less | 0.69 ps | budget, slow (model) |
+| jitter | 3 ps or less | 0.67 ps | budget, slow (model) |
 | vco_tail_margin (project) | 50 mV or more | 100 to 459 mV | vco_op, all four, extracted core |
 | vco_core_current (project) | 2.55 to 3.45 mA | 2.69 to 3.16 mA | vco_op, all four, extracted core |
-| vco_start (project) | 100 ns or less | 5.0 to 8.6 ns | vco_op, all four, extracted core |
+| vco_start (project) | 100 ns or less | 4.9 to 8.5 ns | vco_op, all four, extracted core |
 | hold_switch_ron (project) | 500 ohm or less | 56 to 304 ohm | hold_ron, all four |
 | pfd_reset_width (project) | 150 to 400 ps | 160 to 381 ps | pfd_reset, all four |
 | div_ratio_low, div_ratio_high (project) | 50 | 50.000 | div_range, all four |
 
-The drawn core passes DRC and LVS in `signoff run signoff/vco_core.toml`.
-In the same CI run `loop_tran` took 49.4 minutes at typical, 45.1 at slow,
-48.8 at cold and 49.1 at fast, with the crossings and a tight loop run of
-`make loop-accuracy` sharing the machine. The first phase error after the
-divider restart was 0.13 to 0.64 ns. The planted pump fault cannot show a
-catch while `cp_gain_error` misses at fast, so it stands in
-`signoff/pending` with the pump rows. The model rows, the logic bench and
-flow, and their two planted faults are not built yet. The datasheet-only
-benches `vco_push` and `bank_step` have no rows, so `signoff run` does not
-run them; their figures are hand runs of `signoff sim` in the VCO notes and
-the design review.
+The drawn core passes DRC and LVS in `signoff run signoff/vco_core.toml`,
+which ended SIGNOFF PASS with its planted layout fault caught. In the same
+CI run `loop_tran`, now with a 10 ps step limit, took 48.2 minutes at
+typical, 46.8 at slow, 48.1 at cold and 48.3 at fast, and the whole
+`.ci/run` took 51 minutes. The first phase error after the divider restart
+was 0.24 to 0.45 ns. The planted pump fault cannot show a catch while
+`cp_gain_error` misses at fast, so it stands in `signoff/pending` with the
+pump rows. The model rows, the logic bench and flow, and their two planted
+faults are not built yet. The datasheet-only benches `vco_push` and
+`bank_step` have no rows, so `signoff run` does not run them; their
+figures are hand runs of `signoff sim` in the VCO notes and the design
+review.
 
 ## 3 Sign-off
 
