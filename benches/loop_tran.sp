@@ -58,8 +58,7 @@ rdone   done 0 1meg
 * Run
 * ----------------------------------------------------------------------------
 * Trapezoidal integration reads an LC oscillator slow by about (w h)^2 / 12,
-* so the step is held to 10 ps (VCO 0.2% slow, 0.6% at 20 ps), which keeps
-* the band search on the band that a converged run picks.
+* so the step is held to 10 ps (VCO 0.2% slow, 0.6% at 20 ps).
 .tran 20p {tstop} 0 10p uic
 .option method=trap reltol=5e-4
 .csparam tstop = {tstop}

@@ -226,7 +226,8 @@ columns. None of them eases a limit.
        The drawing still carries 134 fF a side (112 fF that loads the
        tank), over the budget, so the tank was rebalanced (smaller bank
        switches, varactor devices moved to the middle section), and band 0
-       at that crossing now runs at 2639 MHz.
+       at that crossing now runs at 2639 MHz (``tclsh benches/crossings.tcl
+       vco_bands`` on the extracted core of ed4bceb's drawing, VCO notes).
    * - DR-22
      - At ss, 1.08 V, -40 C the bank's switch nodes are still settling in
        the count window after a bit is set.

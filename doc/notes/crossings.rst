@@ -59,7 +59,7 @@ div_ratio_low, high   x       50.000      50.000  50.000       50.000       50.0
 
 The VCO core was then redrawn and its tank rebalanced (VCO notes, sections
 4 and 5), and ``tclsh benches/crossings.tcl vco_bands`` ran the band rows
-again on its merged extraction, with the trapezoidal integration that
+again on the merged extraction of the drawing committed in ed4bceb, with the trapezoidal integration that
 vco_bands now uses. The other rows of the table above were not rerun.
 
 ====================  ======  ==========  ======  ===========  ===========  ===========

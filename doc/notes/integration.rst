@@ -87,8 +87,10 @@ spur_dbc                          -78.4      -74.3        -84.0
 wall time (min)        49.4       47.5       93.6         75.9
 =====================  =========  =========  ===========  =========
 
-The band is read from ``vctrl_v`` against the band table of ``vco_bands``
-at tt. The output frequency agrees within 0.03 MHz in every run. Lock does
+The band is read from ``vctrl_v`` against a band table of ``signoff sim
+signoff/pll.toml vco_bands --corner tt`` taken early in this session. It was
+not recorded whether that run saw the first drawing of the core or an early
+edit of the redrawn one. The output frequency agrees within 0.03 MHz in every run. Lock does
 not agree, for a reason that no integration setting removes. At tt band 5
 runs at 2487 MHz at 0.55 V, 13 MHz under 2.5 GHz, so its trial count is
 79.6 on average and reads 79 or 80 by the VCO's phase in the window. The
@@ -166,4 +168,12 @@ model's worst case.
     clean-clone ``.ci/run`` of commit e354112, on the extracted core and
     with the crossings run sharing the machine, took 45.1 to 49.4 minutes a
     corner against the 44-minute time-out of the first loop. Fix: the
-    bench's ``minutes`` is 74, 1.5 times the slowest of those corners.
+    bench's ``minutes`` was set to 74, 1.5 times the slowest of those
+    corners, and the 10 ps step later raised it to 96 (section 1).
+
+2.9 Tight trapezoidal run stopped
+    Cause: the first 5 ps reference run also set reltol to 1e-4 and stopped
+    at 1.485 us with "timestep too small" on the branch of the vss source,
+    during the band search. The cause was not traced further. Fix: the
+    reference keeps reltol 5e-4 and tightens only the step limit, which sets
+    the VCO's accuracy (section 1.1).
