@@ -78,7 +78,7 @@ foreach {name corner vdd temp passives} $crossings {
     close $channel
     set channel [open $folder/sim.log r]
     foreach line [split [read $channel] "\n"] {
-        if {[string match "row *" $line] && ![string match "row *, met *" $line]} {
+        if {[string match "row *" $line] && ![regexp {^row [^,]+, met:? } $line]} {
             puts "  $line"
             set status 1
         }

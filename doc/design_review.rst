@@ -30,9 +30,9 @@ says so and the item stands in ``signoff/pending``.
      - Blocks the loop margin at every corner.
      - Low-impedance filter: Icp 300 uA, R1 5.6 kohm, C1 0.6 pF, C2 85 pF,
        R2 1 kohm, C3 1.5 pF plus the control input.
-     - ``lpf_ac`` sweeps the filter with 0.5, 1 and 2 pF loads; it was run
-       by hand at the four corners and is not run in CI, because no row
-       uses it. ``budget``
+     - ``lpf_ac`` sweeps the filter with 0.5, 1 and 2 pF loads at every
+       corner, and the project row ``lpf_crossover`` holds its impedance at
+       the crossover within the plan's values with R and C at 10%. ``budget``
        prints the margin from the Icp, Kvco, control-input capacitance and
        filter impedance that it simulates. The model bench's ``loop_pm``
        uses the control input measured while oscillating and the filter's
@@ -168,7 +168,7 @@ columns. None of them eases a limit.
        supply, cannot show it.
      - A datasheet figure missing; spur risk on a real supply.
      - Pushing is measured.
-     - ``vco_push`` prints pushing at every corner.
+     - ``vco_push`` prints pushing at every corner; DR-28 adds its row.
    * - DR-14
      - ``loop_tran`` runs trap with reltol 5e-4 and ``xtrtol=7``, and a
        slice moved the VCO by 0.23% against reltol 1e-4, 23 times the
@@ -240,9 +240,8 @@ columns. None of them eases a limit.
      - Eats calibration margin at cold.
      - Not fixed yet; the error is measured.
      - ``bank_step`` prints the frequency error over the count window
-       after bit 3 is set, at every corner (1.87 MHz, 0.06 of a count, at
-       cold on the extracted core, run ``signoff sim signoff/pll.toml
-       vco_op bank_step --corner cold``).
+       after bit 3 is set, and the project row ``bank_settling`` holds it
+       within a quarter of a count (7.8 MHz) at every corner.
    * - DR-23
      - Fingers that do not share their diffusions lower every band by up
        to 140 MHz.
@@ -275,3 +274,84 @@ columns. None of them eases a limit.
      - Blocks DRC and LVS of the drawn core.
      - ``bar 0`` and EXTBlock added in the GDS step.
      - DRC and LVS of the core.
+   * - DR-28
+     - The varactor ladder divides vdd and the top section's bias is vdd
+       itself, so the VCO pushed -153 to -345 MHz/V and 1 mV of ripple at
+       the reference rate would give a -49 dBc spur.
+     - The spur and noise figures hold only on an ideal supply.
+     - The ladder keeps vdd at DC and is filtered, and the core's own
+       pushing is reduced in the core.
+     - Project row ``vco_push_50m`` on pushing at 50 MHz (-50 to 50 MHz/V)
+       at every corner on the extracted core, with DC pushing and the
+       ladder's and the core's shares printed; crossings rerun.
+   * - DR-29
+     - ``loop_tran`` fed vdd from an ideal source, so no switching current
+       reached the VCO through the supply.
+     - The spur and lock figures were those of a bench that no package
+       gives.
+     - A bond wire (1 nH, 0.5 ohm) in the bench and the ``decap`` cell,
+       damped against it, in ``pll_core``.
+     - ``loop_tran`` prints the ripple on the IP's vdd; project row
+       ``spur_packaged`` (-60 dBc or lower) at every corner.
+   * - DR-30
+     - CI took 71 minutes and 463 core-minutes on eight cores, set by the
+       loop runs and a model bench that competed with them.
+     - The project could not grow on this path, and two cores would need
+       about four hours.
+     - Shorter reset hold, a model bench that runs only the bands and
+       points of its cases, one simulation at a time beside the loop runs,
+       and a shorter ``cp_charge``.
+     - ``.ci/run`` prints each loop run's wall time, the faults stage's
+       time and the total CPU time.
+   * - DR-31
+     - The noise check injects white current only, so the flicker factor
+       of the VCO estimate (6.1 dB at 1 MHz, its largest term) is untested.
+     - The main noise figure is unverified in its largest part.
+     - Seeded 1/f sources at the pair's gates in the noise check.
+     - Not covered yet. The flicker sources belong to a later step, and
+       ``make noise-check`` still checks the white part alone.
+   * - DR-32
+     - CI ran no row of ``vco_push``, ``bank_step``, ``lpf_ac`` or
+       ``bias_dc``, while the datasheet quoted them.
+     - A regression in pushing, bank settling, the filter or the bias
+       would land unseen.
+     - A project row on each.
+     - Rows ``vco_push_50m``, ``bank_settling``, ``lpf_crossover``,
+       ``bias_supply`` and ``bias_spread``; CI's report lists no bench as
+       not run.
+   * - DR-33
+     - Ending the loop run 20 cycles after lock gives 2500.26 to 2500.55
+       MHz, outside the frequency row, at every corner.
+     - Blocks ``lo_freq``.
+     - The run keeps its 220 cycles and only the reset hold shortens.
+     - ``lo_freq`` at every corner in CI.
+   * - DR-34
+     - A ladder from a fixed reference cannot bias the top varactor
+       section at 1.08 V, and band 15 then tunes 19.8 MHz above 0.55 V.
+     - Blocks ``band_tune_up`` at cold and slow.
+     - The ladder keeps vdd at DC and is filtered at AC.
+     - ``vco_bands`` at every corner and crossing; ``bank_step``; the
+       start-up of ``loop_tran`` with the filter.
+   * - DR-35
+     - With the whole ladder on an ideal supply the core alone pushes
+       -146 MHz/V at cold.
+     - The ladder alone cannot meet the pushing row.
+     - The core's part at 50 MHz is reduced in the core.
+     - ``vco_push`` prints both shares at every corner and crossing.
+   * - DR-36
+     - The plan's measures could not bring CI to 42 minutes, and the
+       plan's bench times were 3 to 6 times low.
+     - The target was out of reach; two cores need the loop's cost per
+       cycle halved.
+     - Targets restated from measured runs (60 minutes on eight cores).
+     - ``.ci/run`` prints the times; the loop's cost per cycle, block by
+       block, is recorded in the integration notes.
+   * - DR-37
+     - A relock preset through the hold switches is divided against
+       ``vcal``, and a lock detector with a fixed window on each pulse
+       cannot serve every corner.
+     - The fast-relock mode would not work as first planned.
+     - Its own preset switches, a buffered DAC, and a window on the
+       difference of the up and down pulses.
+     - Not covered yet. The relock mode and the lock detector belong to a
+       later step.

@@ -51,7 +51,19 @@ if {[file readable $report]} {
     }
     if {!$found} {
         puts "ci: no loop_tran wall time was found"
+        incr failed
     }
+
+    # planted faults, each rebuilt and rerun in a copy
+    if {[dict exists $data checks faults seconds]} {
+        puts [format "ci: the faults stage took %.1f minutes" [expr {[dict get $data checks faults seconds] / 60.0}]]
+    } else {
+        puts "ci: the report holds no faults stage"
+        incr failed
+    }
+} else {
+    puts "ci: no sign-off report at $report"
+    incr failed
 }
 
 puts "$passed passed, $failed failed"
