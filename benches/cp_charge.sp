@@ -19,8 +19,7 @@ rib  ib  0   1meg
 vref  ref_src  0  pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 rref  ref_src  ref_in  50
 vfb   fb_src   0  pwl(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0
-+                     22n 0 22.1n {vdd} 32n {vdd} 32.1n 0
-+                     42n 0 42.1n {vdd} 52n {vdd} 52.1n 0)
++                     22n 0 22.1n {vdd} 32n {vdd} 32.1n 0)
 rfb   fb_src   fb  50
 
 vhold  hold_src  0  0
@@ -57,12 +56,12 @@ set supply = "$&v(vdd)"
 set half = "$&half"
 
 * buffer delay at zero source offset
-tran 50p 50n
+tran 50p 30n
 let ref_edge = 0
 let fb_edge = 0
-meas tran ref_edge when v(ref)=$half rise=3
-meas tran fb_edge when v(fb)=$half rise=3
-if (ref_edge < 40n) | (fb_edge < 40n)
+meas tran ref_edge when v(ref)=$half rise=2
+meas tran fb_edge when v(fb)=$half rise=2
+if (ref_edge < 20n) | (fb_edge < 20n)
   echo "cp_charge: no reference edge"
   quit 1
 end
@@ -72,9 +71,11 @@ set offset = "$&offset"
 echo "buffer_ps = $&buffer_ps"
 destroy all
 
-* Cases in ps of feedback lag, the same in all three cycles. The 4 ns cases
-* lag in the third cycle alone, so the pump starts that pulse settled, and
-* give the up and down currents 1.5 to 2.5 ns into it.
+* Cases in ps of feedback lag, the same in both cycles. The charge of the
+* second cycle is read, because the first one starts from the operating
+* point. The 4 ns cases lag in the second cycle alone, so the pump starts
+* that pulse settled, and give the up and down currents 1.5 to 2.5 ns into
+* it.
 foreach level 0.3 0.55 0.8
   alter vout dc = $level
   foreach lag 0 30 -30 100 -100 400 -400 1000 -1000 4000 -4000
@@ -84,9 +85,8 @@ foreach level 0.3 0.55 0.8
       let early = 0
     end
     let t1 = 2n + $offset + early
-    let t2 = 22n + $offset + early
-    let t3 = 42n + $offset + lag
-    let wave = vector(22)
+    let t2 = 22n + $offset + lag
+    let wave = vector(14)
     let wave[0] = 0
     let wave[1] = 0
     let wave[2] = t1
@@ -101,27 +101,19 @@ foreach level 0.3 0.55 0.8
     let wave[11] = 0
     let wave[12] = t2 + 0.1n
     let wave[13] = $supply
-    let wave[14] = t2 + 10n
-    let wave[15] = $supply
-    let wave[16] = t2 + 10.1n
-    let wave[17] = 0
-    let wave[18] = t3
-    let wave[19] = 0
-    let wave[20] = t3 + 0.1n
-    let wave[21] = $supply
     alter @vfb[pwl] = wave
-    tran 50p 58n
+    tran 50p 38n
 
     let ref_edge = 0
     let fb_edge = 0
-    meas tran ref_edge when v(ref)=$half rise=3
-    meas tran fb_edge when v(fb)=$half rise=3
-    if (ref_edge < 40n) | (fb_edge < 35n)
+    meas tran ref_edge when v(ref)=$half rise=2
+    meas tran fb_edge when v(fb)=$half rise=2
+    if (ref_edge < 20n) | (fb_edge < 15n)
       echo "cp_charge: edges missing at $level V, $lag ps"
       quit 1
     end
 
-    * charge over the period around the third reference edge
+    * charge over the period around the second reference edge
     let from = ref_edge - 5n
     let to = ref_edge + 15n
     let charge = 0

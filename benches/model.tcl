@@ -10,9 +10,11 @@ runs::require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 cd $env(SIGNOFF_DIR)
 set here [pwd]
 
-# One thread a run. MODEL_JOBS lowers the number of runs at once on a shared
-# machine.
-set jobs 3
+# One thread a run, one run at a time. signoff gives each bench and corner
+# one of the machine's cores and runs the model's four corners beside the
+# four loop runs, so a wider bench would load eight cores with more than
+# eight simulations. MODEL_JOBS widens it for a hand run.
+set jobs 1
 if {[info exists env(MODEL_JOBS)]} {
     set jobs $env(MODEL_JOBS)
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} {
@@ -37,14 +39,138 @@ proc fail {message} {
 }
 
 # ----------------------------------------------------------------------------
-# Block runs
+# VCO runs
+# ----------------------------------------------------------------------------
+# The search reads a band only at vcal, and the loop runs only in the bands
+# that it keeps. Bands 0 and 8 place the target first. Then each round
+# sweeps every band that a case can keep and points every band that a case
+# tries, until both sets are known.
+proc vco_runs {kind bands} {
+    global root here jobs vcal
+    set commands {}
+    foreach band $bands {
+        set folder [file join $here [format ${kind}_%02d $band]]
+        set parameters [list band $band]
+        if {$kind eq "point"} {
+            lappend parameters vcal $vcal
+        }
+        set deck [model::compose $root $folder vco_$kind $parameters]
+        lappend commands [list $folder run.log ngspice -b $deck]
+    }
+    if {[catch {model::run_all $commands $jobs} logs]} {
+        fail $logs
+    }
+}
+
+proc read_point {band} {
+    lassign [table::read [file join [format point_%02d $band] point.dat] 3] codes vctrls freqs
+    if {[llength $freqs] != 1 || [lindex $codes 0] != $band} {
+        error "band $band: the point run wrote [llength $freqs] frequencies"
+    }
+    return [lindex $freqs 0]
+}
+
+proc read_band {band} {
+    set folder [format band_%02d $band]
+    lassign [table::read [file join $folder band.dat] 3] codes vctrls freqs
+    set curve [dict get [bands::curves [lrepeat [llength $freqs] 0] $vctrls $freqs 1] 0]
+    lassign [table::read [file join $folder cin.dat] 3] codes middles charges
+    return [list $curve [list $middles $charges]]
+}
+
+set points {}
+set swept {}
+set freqs [dict create]
+set curves [dict create]
+set next_points {0 8}
+set next_sweeps {}
+for {set round 0} {$round < 8} {incr round} {
+    vco_runs point $next_points
+    vco_runs band $next_sweeps
+    if {[catch {
+        foreach band $next_points {
+            dict set freqs $band [read_point $band]
+        }
+        foreach band $next_sweeps {
+            lassign [read_band $band] curve cin_curve($band)
+            dict set curves $band $curve
+            dict set freqs $band [bands::at $curve $vcal]
+        }
+    } message]} {
+        fail $message
+    }
+    lappend points {*}$next_points
+    lappend swept {*}$next_sweeps
+    set next_points {}
+    set next_sweeps {}
+
+    if {$round == 0} {
+        set guess [model::estimate_band $freqs]
+        foreach band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+            if {$band >= 0 && $band < 16} {
+                lappend next_sweeps $band
+            }
+        }
+        continue
+    }
+    lassign [model::nominal_band $freqs] nominal_band missing
+    if {$missing ne ""} {
+        set next_points [list $missing]
+        continue
+    }
+    if {$nominal_band == 15} {
+        fail "band 15 runs at or above [expr {$target / 1e9}] GHz, so no band lies below it for the high end"
+    }
+    foreach band [list $nominal_band [expr {$nominal_band + 1}]] {
+        if {$band ni $swept} {
+            lappend next_sweeps $band
+        }
+    }
+    if {[llength $next_sweeps] > 0} {
+        continue
+    }
+    if {[catch {model::end_shifts $freqs $nominal_band} shifts]} {
+        fail $shifts
+    }
+    dict set shifts nominal 0.0
+    set tried {}
+    set kept {}
+    set missing {}
+    foreach name {nominal low high} {
+        set paths [model::search_paths $freqs [dict get $shifts $name]]
+        lappend tried {*}[dict get $paths tried]
+        lappend kept {*}[dict get $paths kept]
+        lappend missing {*}[dict get $paths missing]
+    }
+    set next_points [lsort -integer -unique $missing]
+    set next_sweeps [lsort -integer -unique [lmap band $kept {
+        if {$band in $swept} continue
+        set band
+    }]]
+    if {[llength $next_points] == 0 && [llength $next_sweeps] == 0} {
+        break
+    }
+}
+if {[llength $next_points] > 0 || [llength $next_sweeps] > 0} {
+    fail "the bands that the search uses were still not all known after $round rounds"
+}
+set swept [lsort -integer -unique $swept]
+
+# The table holds each swept band's curve and each other band's point at vcal.
+set table [dict create]
+dict for {band f} $freqs {
+    if {$band in $swept} {
+        dict set table $band [dict get $curves $band]
+    } else {
+        dict set table $band [list [list $vcal $f]]
+    }
+}
+set table [dict create {*}[lsort -integer -stride 2 -index 0 $table]]
+
+# ----------------------------------------------------------------------------
+# Pump, filter and divider runs
 # ----------------------------------------------------------------------------
 set commands {}
-for {set band 0} {$band < 16} {incr band} {
-    set folder [file join $here [format band_%02d $band]]
-    set deck [model::compose $root $folder vco_band [list band $band]]
-    lappend commands [list $folder run.log ngspice -b $deck]
-}
 foreach {name includes} [list div_latency [list $stdcells] pump_zero {} pump_dc {} filter_ac {}] {
     set folder [file join $here $name]
     set deck [model::compose $root $folder $name {} $includes]
@@ -55,21 +181,6 @@ if {[catch {model::run_all $commands $jobs} logs]} {
 }
 
 if {[catch {
-    # bands and control input
-    set band_column {}
-    set vctrl_column {}
-    set freq_column {}
-    for {set band 0} {$band < 16} {incr band} {
-        set folder [format band_%02d $band]
-        lassign [table::read [file join $folder band.dat] 3] codes vctrls freqs
-        lappend band_column {*}$codes
-        lappend vctrl_column {*}$vctrls
-        lappend freq_column {*}$freqs
-        lassign [table::read [file join $folder cin.dat] 3] codes middles charges
-        set cin_curve($band) [list $middles $charges]
-    }
-    set curves [bands::curves $band_column $vctrl_column $freq_column]
-
     # pump
     lassign [table::read [file join pump_dc pump.dat] 3] pump_v pump_up pump_down
     model::pump_check $pump_v $pump_up $pump_down
@@ -93,7 +204,6 @@ if {[catch {
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
-set nominal_band [model::expected_band $curves]
 set band_curve [dict get $curves $nominal_band]
 if {[catch {bands::tuning [lmap point $band_curve {lindex $point 0}] \
         [lmap point $band_curve {lindex $point 1}]} tuning]} {
@@ -133,10 +243,6 @@ close $channel
 # The nominal table, and the table moved so that the search keeps a band at
 # each end of its window. The window steps cover one div10 period of band 0,
 # in which the VCO runs through reset.
-if {[catch {model::end_shifts $curves $nominal_band} shifts]} {
-    fail $shifts
-}
-dict set shifts nominal 0.0
 set sources [lmap file {pll_rnm.sv pll_cases.sv} {file join $root model $file}]
 lappend sources [file join $root rtl cal_ctrl.sv]
 set commands {}
@@ -145,18 +251,24 @@ foreach name {nominal low high} {
     set folder [file join $here model_$name]
     file mkdir $folder
     set shift [dict get $shifts $name]
-    model::write_table $curves $shift [file join $folder vco_table.txt]
-    set f0 [expr {[bands::at [dict get $curves 0] $vcal] + $shift}]
+    model::write_table $table $shift [file join $folder vco_table.txt]
+    set f0 [expr {[dict get $freqs 0] + $shift}]
     set step [expr {1e12 * 10.0 / $f0 / $phases}]
-    if {[catch {exec -ignorestderr iverilog -g2012 -s pll_cases -o [file join $folder model.vvp] \
-            -Ppll_cases.TABLE="[file join $folder vco_table.txt]" \
-            -Ppll_cases.LOOP="[file join $here loop_params.txt]" \
-            -Ppll_cases.PUMP="[file join $here pump_table.txt]" \
-            -Ppll_cases.WINDOW_STEP=$step -Ppll_cases.PHASES=$phases -Ppll_cases.FIRST=$first \
-            {*}$sources 2>@1} message]} {
-        fail "iverilog: $message"
+    for {set window 0} {$window < $phases} {incr window} {
+        set image [file join $folder [format window_%02d.vvp $window]]
+        if {[catch {exec -ignorestderr iverilog -g2012 -s pll_cases -o $image \
+                -Ppll_cases.TABLE="[file join $folder vco_table.txt]" \
+                -Ppll_cases.LOOP="[file join $here loop_params.txt]" \
+                -Ppll_cases.PUMP="[file join $here pump_table.txt]" \
+                -Ppll_cases.WINDOW_STEP=$step -Ppll_cases.PHASES=$phases -Ppll_cases.FIRST=$first \
+                -Ppll_cases.WINDOW_FIRST=$window -Ppll_cases.WINDOWS=1 \
+                {*}$sources 2>@1} message]} {
+            fail "iverilog: $message"
+        }
+        set run [file join $folder [format window_%02d $window]]
+        file mkdir $run
+        lappend commands [list $run run.log vvp -n $image]
     }
-    lappend commands [list $folder run.log vvp -n [file join $folder model.vvp]]
     set first_case($name) $first
     incr first [expr {$phases * $phases}]
 }
@@ -170,10 +282,20 @@ if {[catch {model::run_all $commands $jobs} logs]} {
 set results [dict create]
 set unlocked {}
 foreach name {nominal low high} {
-    if {[catch {model::parse_cases [dict get $logs [file join $here model_$name]]} cases]} {
+    set text ""
+    for {set window 0} {$window < $phases} {incr window} {
+        append text [dict get $logs [file join $here model_$name [format window_%02d $window]]]
+    }
+    if {[catch {model::parse_cases $text} cases]} {
         fail "$name table: $cases"
     }
+    if {[dict size $cases] != $phases * $phases} {
+        fail "$name table: [dict size $cases] cases of [expr {$phases * $phases}]"
+    }
     dict for {id record} $cases {
+        if {[dict get $record band] ni $swept} {
+            fail "case $id of the $name table kept band [dict get $record band], which was run at vcal alone"
+        }
         set lock [model::lock_cycle [dict get $record refs] [dict get $record fbs] [dict get $record means]]
         if {![dict get $lock locked]} {
             lappend unlocked "$id ($name table, band [dict get $record band])"
@@ -295,6 +417,8 @@ foreach {name value} [list \
         latency_ps           [expr {$latency * 1e12}] \
         clock_latency_ps     [expr {$clock_latency * 1e12}] \
         logic_delay_ps       [expr {$logic_delay * 1e12}] \
-        cases                [dict size $results]] {
+        cases                [dict size $results] \
+        vco_sweeps           [llength $swept] \
+        vco_points           [llength $points]] {
     puts [format "%s = %.6g" $name $value]
 }

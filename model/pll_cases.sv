@@ -13,8 +13,12 @@ module pll_cases;
   parameter real     WINDOW_STEP  = 250.0;
   parameter integer  PHASES       = 16;
   parameter integer  FIRST        = 0;
+  parameter integer  WINDOW_FIRST = 0;
+  parameter integer  WINDOWS      = PHASES;
 
-  for (genvar w = 0; w < PHASES; w++) begin : window
+  // vvp's time per case grows with the cases in one run, so the bench runs
+  // one window phase at a time.
+  for (genvar w = WINDOW_FIRST; w < WINDOW_FIRST + WINDOWS; w++) begin : window
     for (genvar p = 0; p < PHASES; p++) begin : start
       pll_rnm #(
         .TABLE     (TABLE),

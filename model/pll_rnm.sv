@@ -52,18 +52,20 @@ module vco_div_rnm (
       counts[code]++;
     end
     $fclose(channel);
-    for (int b = 0; b < BANDS; b++)
-      if (counts[b] < 2)
-        $fatal(1, "vco_div_rnm: band %0d has %0d points in %0s", b, counts[b], TABLE);
   endtask
 
   // Linear in vctrl between the band's points, held beyond the ends. Unknown
-  // inputs read as band 0 and 0 V, so the VCO keeps running.
+  // inputs read as band 0 and 0 V, so the VCO keeps running. The model bench
+  // gives the bands that the search only tries a single point at vcal and
+  // leaves out the bands that no case reaches, so a band is checked when it
+  // is selected.
   function real frequency(input logic [3:0] code_bits, input logic [63:0] bits);
     integer code, first, last;
     real    v, share;
-    code  = $isunknown(code_bits) ? 0 : code_bits;
-    v     = $isunknown(bits) ? 0.0 : $bitstoreal(bits);
+    code  = (^code_bits === 1'bx) ? 0 : code_bits;
+    v     = (^bits === 1'bx) ? 0.0 : $bitstoreal(bits);
+    if (counts[code] == 0)
+      $fatal(1, "vco_div_rnm: band %0d has 0 points in %0s", code, TABLE);
     first = code * POINTS;
     last  = first + counts[code] - 1;
     if (v <= volts[first])
@@ -100,9 +102,11 @@ module vco_div_rnm (
     ready   = 1'b1;
   end
 
-  always @(band or vctrl_bits) if (ready) begin
-    phase   = phase + freq * 1e-12 * ($realtime - t_phase);
-    t_phase = $realtime;
+  always @(band or vctrl_bits) if (ready) begin : retune
+    real now;
+    now     = $realtime;
+    phase   = phase + freq * 1e-12 * (now - t_phase);
+    t_phase = now;
     freq    = frequency(band, vctrl_bits);
   end
 
@@ -120,26 +124,6 @@ module vco_div_rnm (
     fb    = 1'b0;
   end
 
-  task clock_edge;
-    if (div_rst) begin
-      first_count  = 0;
-      second_count = 0;
-      div10        = 1'b0;
-      fb           = 1'b0;
-      return;
-    end
-    first_count++;
-    div10 = (first_count == 5);
-    if (first_count == 5)
-      first_count = 0;
-    if (!div10)
-      return;
-    second_count++;
-    fb = (second_count == 5);
-    if (second_count == 5)
-      second_count = 0;
-  endtask
-
   // applied at once, released on a clock edge as by div5's synchronizer
   always @(posedge div_rst) begin
     first_count  = 0;
@@ -148,18 +132,38 @@ module vco_div_rnm (
     fb           = 1'b0;
   end
 
-  real wait_ps;
+  // The count is written out in the loop, because a task call costs vvp
+  // more than the rest of the edge.
+  real wait_ps, now;
 
   initial begin
     wait (ready);
+    now = $realtime;
     forever begin
-      wait_ps = (2.0 - phase - freq * 1e-12 * ($realtime - t_phase)) / freq * 1e12;
+      wait_ps = (2.0 - phase - freq * 1e-12 * (now - t_phase)) / freq * 1e12;
       #(wait_ps > 0.001 ? wait_ps : 0.001);
-      phase   = phase + freq * 1e-12 * ($realtime - t_phase);
-      t_phase = $realtime;
+      now     = $realtime;
+      phase   = phase + freq * 1e-12 * (now - t_phase);
+      t_phase = now;
       if (phase >= 2.0 - 1e-5) begin
         phase = phase - 2.0;
-        clock_edge();
+        if (div_rst) begin
+          first_count  = 0;
+          second_count = 0;
+          div10        = 1'b0;
+          fb           = 1'b0;
+        end else begin
+          first_count++;
+          div10 = (first_count == 5);
+          if (first_count == 5)
+            first_count = 0;
+          if (div10) begin
+            second_count++;
+            fb = (second_count == 5);
+            if (second_count == 5)
+              second_count = 0;
+          end
+        end
       end
     end
   end
@@ -363,17 +367,21 @@ module pll_rnm;
   endfunction
 
   // Advances the modes by dt seconds under a constant current and returns
-  // the integral of vctrl over the step.
-  function real evolve(input real dt, input real current, input logic standard);
-    real decay, settled, area;
+  // the integral of vctrl over the step. Without commit the modes are left
+  // as they were, which gives the mean of the step ahead.
+  function real evolve(input real dt, input real current, input logic standard, input logic commit);
+    real decay, settled, area, next;
     area  = 0.0;
-    z[0]  = z[0] + drive[0] * current * dt;
-    area += v_mat[2][0] * (z[0] - 0.5 * drive[0] * current * dt) * dt;
+    next  = z[0] + drive[0] * current * dt;
+    area += v_mat[2][0] * (next - 0.5 * drive[0] * current * dt) * dt;
+    if (commit)
+      z[0] = next;
     for (int k = 1; k < 3; k++) begin
       decay   = standard ? decay_step[k] : $exp(lambda[k] * dt);
       settled = -drive[k] * current / lambda[k];
       area   += v_mat[2][k] * ((z[k] - settled) * (decay - 1.0) / lambda[k] + settled * dt);
-      z[k]    = settled + (z[k] - settled) * decay;
+      if (commit)
+        z[k] = settled + (z[k] - settled) * decay;
     end
     return area;
   endfunction
@@ -468,11 +476,12 @@ module pll_rnm;
   // Advances the filter to now with the pump as it was since the last call,
   // then gives the VCO the mean vctrl of the next step at the same current.
   task advance;
-    real dt, current, vcp, predicted;
-    dt = ($realtime - t_last) * 1e-12;
+    real now, dt, current, vcp, predicted;
+    now = $realtime;
+    dt  = (now - t_last) * 1e-12;
     if (!ready || dt <= 0.0)
       return;
-    t_last = $realtime;
+    t_last = now;
     if (hold) begin
       z[0] = vcal;
       z[1] = 0.0;
@@ -481,23 +490,12 @@ module pll_rnm;
       vctrl_bits = $realtobits(vcal);
       return;
     end
-    vcp     = node(0);
+    vcp     = v_mat[0][0] * z[0] + v_mat[0][1] * z[1] + v_mat[0][2] * z[2];
     current = (up ? pump_lookup(0, vcp) : 0.0) - (dn ? pump_lookup(1, vcp) : 0.0);
-    area   += evolve(dt, current, dt > (STEP - 1e-6) * 1e-12 && dt < (STEP + 1e-6) * 1e-12);
-    predicted = mean_ahead(current);
+    area   += evolve(dt, current, dt > (STEP - 1e-6) * 1e-12 && dt < (STEP + 1e-6) * 1e-12, 1'b1);
+    predicted = evolve(STEP * 1e-12, current, 1'b1, 1'b0) / (STEP * 1e-12);
     vctrl_bits = $realtobits(predicted);
   endtask
-
-  function real mean_ahead(input real current);
-    real saved [0:2];
-    real result;
-    for (int k = 0; k < 3; k++)
-      saved[k] = z[k];
-    result = evolve(STEP * 1e-12, current, 1'b1) / (STEP * 1e-12);
-    for (int k = 0; k < 3; k++)
-      z[k] = saved[k];
-    return result;
-  endfunction
 
   initial begin
     read_loop();

@@ -220,27 +220,114 @@ proc model::expected_band {curves} {
     return $chosen
 }
 
-# Shifts of the whole table that put the search at each end of its window.
-# One count is count_hz at the VCO, so a band reads 80 in a share of the
-# window phases equal to the fraction of a count by which it lies above
-# target - count_hz. A share of 1.5/16 of the 16 phases keeps one or two of
-# them at each end:
+# Shifts of the whole table that put the search at each end of its window,
+# from the frequencies at vcal by band (freqs). One count is count_hz at the
+# VCO, so a band reads 80 in a share of the window phases equal to the
+# fraction of a count by which it lies above target - count_hz. A share of
+# 1.5/16 of the 16 phases keeps one or two of them at each end:
 #   low   band b runs 1.5/16 count above target - count_hz and reads 80 there
 #   high  band b + 1 runs 1.5/16 count below target and reads 79 there, so b
 #         is kept at one spacing above it
-proc model::end_shifts {curves band} {
+proc model::end_shifts {freqs band} {
     variable target
-    variable vcal
     variable count_hz
     set share [expr {1.5 / 16}]
-    set here [bands::at [dict get $curves $band] $vcal]
-    set low [expr {$target - $count_hz * (1.0 - $share) - $here}]
-    if {$band == [dict size $curves] - 1} {
-        error "model: band $band is the last, so no band lies below it for the high end"
+    if {![dict exists $freqs $band]} {
+        error "model: band $band has no frequency at vcal"
     }
-    set below [bands::at [dict get $curves [expr {$band + 1}]] $vcal]
+    set here [dict get $freqs $band]
+    set low [expr {$target - $count_hz * (1.0 - $share) - $here}]
+    if {![dict exists $freqs [expr {$band + 1}]]} {
+        error "model: band $band has no band below it for the high end"
+    }
+    set below [dict get $freqs [expr {$band + 1}]]
     set high [expr {$target - $count_hz * $share - $below}]
     return [dict create low $low high $high]
+}
+
+# ----------------------------------------------------------------------------
+# Bands that the cases use
+# ----------------------------------------------------------------------------
+# Band that the search keeps on counts free of quantization, from the
+# frequencies at vcal by band: the same four trials as cal_ctrl, keeping a
+# bit where the band runs at or above the target. Returns {band {}}, or
+# {{} trial} when a trial band has no frequency yet.
+proc model::nominal_band {freqs} {
+    variable target
+    set code 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {![dict exists $freqs $trial]} {
+            return [list {} $trial]
+        }
+        if {[dict get $freqs $trial] >= $target} {
+            set code $trial
+        }
+    }
+    return [list $code {}]
+}
+
+# Every path of the search on the frequencies at vcal moved by shift. A
+# count over the window is the floor or the ceiling of f / count_hz, so a
+# band can read 80 when it runs above target - count_hz and 79 when it runs
+# below target, and both branches are followed in between. The guard widens
+# that band against rounding. Returns a dict of the bands tried, the bands
+# kept at the end and the trial bands that have no frequency yet.
+proc model::search_paths {freqs shift {guard 0.1e6}} {
+    variable target
+    variable count_hz
+    set tried {}
+    set kept {}
+    set missing {}
+    set open [list {0 3}]
+    while {[llength $open] > 0} {
+        set open [lassign $open node]
+        lassign $node code bit
+        if {$bit < 0} {
+            lappend kept $code
+            continue
+        }
+        set trial [expr {$code | (1 << $bit)}]
+        if {![dict exists $freqs $trial]} {
+            lappend missing $trial
+            continue
+        }
+        lappend tried $trial
+        set f [expr {[dict get $freqs $trial] + $shift}]
+        if {$f > $target - $count_hz - $guard} {
+            lappend open [list $trial [expr {$bit - 1}]]
+        }
+        if {$f < $target + $guard} {
+            lappend open [list $code [expr {$bit - 1}]]
+        }
+    }
+    return [dict create tried [lsort -integer -unique $tried] \
+            kept [lsort -integer -unique $kept] missing [lsort -integer -unique $missing]]
+}
+
+# First guess of band b from two or more bands at vcal. 1/f^2 is close to
+# linear in the code of a binary-weighted bank, within about 1 MHz over
+# bands 0 to 8 at typical, which places the target to a band.
+proc model::estimate_band {freqs} {
+    variable target
+    if {[dict size $freqs] < 2} {
+        error "model: two bands are needed to place the target"
+    }
+    set codes [lsort -integer [dict keys $freqs]]
+    set first [lindex $codes 0]
+    set last [lindex $codes end]
+    set a [expr {[dict get $freqs $first] ** -2}]
+    set slope [expr {([dict get $freqs $last] ** -2 - $a) / ($last - $first)}]
+    if {$slope <= 0} {
+        error "model: band $last does not run below band $first"
+    }
+    set chosen 0
+    for {set band 0} {$band < 16} {incr band} {
+        if {($a + $slope * ($band - $first)) ** -0.5 >= $target} {
+            set chosen $band
+        }
+    }
+    return $chosen
 }
 
 # Writes the table 'band vctrl_V freq_Hz' with every frequency moved by shift.

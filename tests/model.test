@@ -114,15 +114,75 @@ test model-8 {the search keeps the last band at or above 2.5 GHz} -body {
     model::expected_band [linear_curves]
 } -result 8
 
-# band 8 runs at 2512 MHz and band 9 at 2476 MHz at 0.55 V
+# Frequencies at 0.55 V of linear_curves: band b runs at 2800 - 36 b MHz, so
+# band 8 runs at 2512 MHz and band 9 at 2476 MHz.
+proc linear_points {{bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
+    set freqs [dict create]
+    foreach band $bands {
+        dict set freqs $band [expr {2.8e9 - 36e6 * $band}]
+    }
+    return $freqs
+}
+
 test model-9 {the shifts put band 8 at each end of the window} -body {
-    set shifts [model::end_shifts [linear_curves] 8]
+    set shifts [model::end_shifts [linear_points] 8]
     list [within [dict get $shifts low] -40.3203125e6 1e-9] [within [dict get $shifts high] 21.0703125e6 1e-9]
 } -result {1 1}
 
 test model-10 {the last band has no neighbour below it} -body {
-    model::end_shifts [linear_curves] 15
-} -returnCodes error -match glob -result {*no band lies below*}
+    model::end_shifts [linear_points] 15
+} -returnCodes error -match glob -result {*no band below it*}
+
+test model-10a {a band without its point fails} -body {
+    model::end_shifts [linear_points {0 9}] 8
+} -returnCodes error -match glob -result {*band 8 has no frequency*}
+
+# ----------------------------------------------------------------------------
+# Bands that the cases use
+# ----------------------------------------------------------------------------
+test model-10b {the exact search tries 8, 12, 10 and 9 and keeps 8} -body {
+    model::nominal_band [linear_points {8 9 10 12}]
+} -result {8 {}}
+
+test model-10c {the exact search asks for the first band that it lacks} -body {
+    model::nominal_band [linear_points {0 8}]
+} -result {{} 12}
+
+# Band 9 at 2476 MHz can read 79 or 80, so the search keeps 8 or 9.
+test model-10d {both counts of a band within one count below the target} -body {
+    model::search_paths [linear_points] 0.0
+} -result {tried {8 9 10 12} kept {8 9} missing {}}
+
+# At the low end band 8 runs at 2471.68 MHz and can read either count. When
+# it reads 79 the search goes on through 4, 6 and 7, which all read 80 or
+# more.
+test model-10e {the low end keeps band 8 or band 7} -body {
+    model::search_paths [linear_points] -40.3203125e6
+} -result {tried {4 6 7 8 9 10 12} kept {7 8} missing {}}
+
+test model-10f {trial bands without a frequency are named} -body {
+    dict get [model::search_paths [linear_points {0 8 9 12}] 0.0] missing
+} -result 10
+
+# Band 8 moved to 0.05 MHz above the target. Within the guard it may read
+# 79, and the search then keeps band 7.
+test model-10g {the guard follows both branches beside the target} -body {
+    list [dict get [model::search_paths [linear_points] -11.95e6] kept] \
+            [dict get [model::search_paths [linear_points] -11.95e6 0.0] kept]
+} -result {{7 8} 8}
+
+test model-10h {the first guess places the target from bands 0 and 8, in either order} -body {
+    list [model::estimate_band [linear_points {0 8}]] \
+            [model::estimate_band [dict create 8 2.512e9 0 2.8e9]]
+} -result {8 8}
+
+test model-10i {one band cannot place the target} -body {
+    model::estimate_band [linear_points {8}]
+} -returnCodes error -match glob -result {*two bands are needed*}
+
+test model-10j {a higher band that runs faster fails} -body {
+    model::estimate_band [dict create 0 2.5e9 8 2.6e9]
+} -returnCodes error -match glob -result {*does not run below*}
 
 # ----------------------------------------------------------------------------
 # Case records
@@ -247,9 +307,20 @@ test model-22 {divider restart and VCO/50 from the band table} -body {
             [printed $text held_fb] [printed $text held_div10]
 } -result {19799.180 {{fb_period_ps = 20491.803} {fb_period_ps = 20325.203}} 0 0}
 
-test model-23 {a table without band 15 stops the model} -body {
-    icarus model_vco_bench {TABLE {"model_vco_short.txt"}} [list [file join $cases model_vco_bench.sv]]
+test model-23 {a table without band 15 stops the model in band 15} -body {
+    icarus model_vco_bench {TABLE {"model_vco_short.txt"} BAND 15} [list [file join $cases model_vco_bench.sv]]
 } -returnCodes error -match glob -result {*band 15 has 0 points*}
+
+test model-23a {a table without band 15 runs in band 10} -body {
+    set text [icarus model_vco_bench {TABLE {"model_vco_short.txt"}} [list [file join $cases model_vco_bench.sv]]]
+    printed $text first_fb_ps
+} -result 19799.180
+
+# The point at 0.55 V holds for every vctrl.
+test model-23b {a band of one point runs at that point} -body {
+    set text [icarus model_vco_bench {TABLE {"model_vco_point.txt"}} [list [file join $cases model_vco_bench.sv]]]
+    regexp -all -inline {fb_period_ps = \S+} $text
+} -result {{fb_period_ps = 20491.803} {fb_period_ps = 20491.803}}
 
 # ----------------------------------------------------------------------------
 # Whole loop in Icarus
@@ -278,6 +349,31 @@ test model-25 {unequal currents alone leave no static phase error} -body {
     set error [dict get [loop_case model_pump_mismatch.txt] last_error]
     expr {abs($error) < 1e-12}
 } -result 1
+
+# The bench runs one window phase at a time. Two rows must print what the
+# grid prints, case by case.
+test model-25a {window rows print the records of the whole grid} -body {
+    set parameters [dict create \
+            TABLE  "\"[file join $cases model_vco_table.txt]\"" \
+            LOOP   "\"[file join $cases model_loop_params.txt]\"" \
+            PUMP   "\"[file join $cases model_pump_offset.txt]\"" \
+            PHASES 2]
+    set sources [list [file join $root model pll_cases.sv]]
+    set grid [icarus pll_cases $parameters $sources]
+    set rows ""
+    foreach window {0 1} {
+        append rows [icarus pll_cases [dict merge $parameters [dict create WINDOW_FIRST $window WINDOWS 1]] $sources] "\n"
+    }
+    set lines {}
+    foreach text [list $grid $rows] {
+        lappend lines [lsort [lmap line [split [string trim $text] "\n"] {
+            if {[string trim $line] eq ""} continue
+            set line
+        }]]
+    }
+    list [llength [lindex $lines 0]] [expr {[lindex $lines 0] eq [lindex $lines 1]}] \
+            [dict size [model::parse_cases $rows]]
+} -result {1516 1 4}
 
 test model-26 {a parameter file without cin stops the model} -body {
     icarus pll_cases [dict create \

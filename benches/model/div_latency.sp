@@ -38,7 +38,7 @@ xsecond  div10 div_rst fb vdd 0                  div5
 cbridge  div10  0  2f
 xpfd     0 fb vdd up upb dn dnb vdd 0            pfd
 
-.option method=gear reltol=1e-4 rshunt=1e9
+.option method=gear reltol=1e-4 rshunt=1e9 klu
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ vout  out  0  0.55
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
@@ -55,12 +55,12 @@ set half = "$&half"
 set supply = "$&v(vdd)"
 
 * buffer delay
-tran 50p 50n
+tran 50p 30n
 let ref_edge = 0
 let fb_edge = 0
-meas tran ref_edge when v(ref)=$half rise=3
-meas tran fb_edge when v(fb)=$half rise=3
-if (ref_edge < 40n) | (fb_edge < 40n)
+meas tran ref_edge when v(ref)=$half rise=2
+meas tran fb_edge when v(fb)=$half rise=2
+if (ref_edge < 20n) | (fb_edge < 20n)
   echo "pump_zero: no reference edge"
   quit 1
 end
@@ -71,18 +71,18 @@ destroy all
 foreach level 0.3 0.55 0.8
   alter vout dc = $level
   alter @vfb[pulse] = [ 0 $supply $start 100p 100p 9.9n 20n ]
-  tran 10p 58n
+  tran 10p 38n
 
   let ref_edge = 0
   let fb_edge = 0
-  meas tran ref_edge when v(ref)=$half rise=3
-  meas tran fb_edge when v(fb)=$half rise=3
-  if (ref_edge < 40n) | (fb_edge < 40n) | (abs(fb_edge - ref_edge) > 10p)
+  meas tran ref_edge when v(ref)=$half rise=2
+  meas tran fb_edge when v(fb)=$half rise=2
+  if (ref_edge < 20n) | (fb_edge < 20n) | (abs(fb_edge - ref_edge) > 10p)
     echo "pump_zero: edges not aligned at $level V"
     quit 1
   end
 
-* charge over the period around the third reference edge
+* charge over the period around the second reference edge, as cp_charge
   let from = ref_edge - 5n
   let to = ref_edge + 15n
   let charge = 0

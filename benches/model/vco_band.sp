@@ -62,8 +62,9 @@ cdivn   lon   0     30f
 
 .save v(outp) v(outn) i(vctl)
 
-* trapezoidal with a 5 ps limit, as vco_bands
-.option method=trap reltol=1e-4
+* trapezoidal with a 5 ps limit, as vco_bands. KLU gave the same points to
+* the printed digit at 14% less time.
+.option method=trap reltol=1e-4 klu
 
 .csparam band  = {band}
 .csparam tstep = {tstep}

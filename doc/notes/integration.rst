@@ -138,6 +138,50 @@ the 5 ps run again kept bit 1. After three attempts the item stays in
 the 5 ps run took 1.9 times as long and the difference is the band that a
 count of 79.7 reads, which the model covers over the count's phase.
 
+1.2 Cost per reference cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-loop run costs about 9 CPU seconds a reference cycle at typical
+in the slices below, and 13.6 in the CI run of 7660a16 (50 minutes for 220
+cycles on a loaded machine). The cost follows the number of MOS devices,
+because the 10 ps step limit sets the time points and the PSP evaluation
+dominates each point.
+Four 12-cycle slices of ``loop_tran`` were run at tt with ``signoff sim``
+from copies of the deck in ``/work/runs/runtime/slices`` (``a.sp`` to
+``d.sp``), each removing one more group of blocks. The VCO core is the
+merged extraction and every other block the schematic. The slices cover
+the supply ramp and the first cycles of reset, so the PFD is held. Slices
+a, b and c ran side by side, and d beside a and b, with three to five other
+simulations on the eight cores. The CPU seconds are ngspice's analysis
+time, and the devices are the MOS devices of the blocks removed at each
+step (the VCO core also holds 52 MIM capacitors and 22 rppd resistors).
+
+=====  ===============================================  =======  =====  ======  =========
+slice  circuit                                          CPU (s)  share  MOS     time points
+=====  ===============================================  =======  =====  ======  =========
+a      whole loop, logic in d_cosim                     110.6                   24161
+b      band, hold and div_rst from sources              95.5     14%    0       24157
+c      also ``fb`` and ``div10`` from ideal pulses      51.3     40%    143     24569
+d      also without the PFD and pump                    23.3     25%    94      24587
+=====  ===============================================  =======  =====  ======  =========
+
+The share of each step is the CPU time that it removed, over slice a. The
+dividers (``div2``, ``cml2cmos`` and two ``div5``) take 40%, the PFD and
+pump 25% and the co-simulated logic with its bridges 14%. The remaining
+21% is the VCO core, its buffer, the reference buffer, bias, hold switches,
+filter and the six logic buffers (73 MOS devices). Every slice needed
+about 24,000 time points, so each removed MOS device saved about 0.3 CPU
+seconds over 12 cycles, whichever block it sat in.
+
+The four loop runs take about 200 core-minutes at 220 cycles (50 minutes
+each in the CI run of 7660a16), so on a machine of two cores they alone
+take 100 minutes of CI's 120, and the other benches do not fit beside them.
+CI on two cores needs the loop's cost per cycle halved, which is about 155
+fewer MOS devices at the same step. A divide-by-5 of about 40 devices in
+place of 60 (design review DR-36) would remove about 11% of the cost, so
+the rest must come from a smaller PFD and pump, a cheaper logic path or
+fewer time points per cycle.
+
 2 Design failures
 -----------------
 

@@ -461,8 +461,8 @@ limits ngspice's internal step. A 50 ps step changed no charge by more than
 0.3 fC and brought it to 67 s. Its 8 ns long-pulse cases lagged in every
 cycle, so the follower lost ``dummy`` to a rail, and the swing of the up
 source's drain moved ``vbp`` through its gate-drain capacitance, which read
-a down current of 275 uA at 0.8 V. The long pulse now lags in the third cycle
-alone and is read 1.5 to 2.5 ns after it starts. Note that an ngspice element
+a down current of 275 uA at 0.8 V. The long pulse now lags in the measured
+cycle alone and is read 1.5 to 2.5 ns after it starts. Note that an ngspice element
 whose name starts with ``f`` is a current-controlled source, which broke the
 first follower injection in cp_stab.
 
@@ -543,6 +543,46 @@ The second row of reservoir capacitors changed the lines that
 ``cp_no_follower.patch`` removes, so the patch failed to apply. It was
 written again from the new sheet, and still takes the servo and every
 reservoir capacitor out.
+
+6.17 Charge runs shortened
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cp_charge ran 34 times in CI (four corners and 30 mismatch samples) at 1.4
+to 1.9 minutes a run. Each of its 33 cases ran three reference cycles and
+read the third. The first cycle now serves only to leave the operating
+point, and the charge of the second one is read, so every case runs 38 ns
+instead of 58 ns and the buffer-delay run 30 ns instead of 50 ns. The model
+bench's ``pump_zero`` deck was cut the same way. Both decks were run with
+``signoff sim signoff/pll.toml cp_charge --corner X --samples 0``, the
+two-cycle deck as a copy in ``/work/runs/runtime/charge``, at tt and slow
+on the schematic netlists of commit 3ed9778. The figures are listed below,
+with the wall time of each run on a machine running five to seven other
+simulations.
+
+======  =====================  =====================  ==================  =========
+corner  deck                   gain error (%)         Q0 at worst (fC)    wall (s)
+======  =====================  =====================  ==================  =========
+tt      three cycles           7.131 (0.3 V, +100)    1.233               70.4
+tt      two cycles             6.887 (0.3 V, +100)    1.245               53.4
+slow    three cycles           5.174 (0.55 V, -100)   -1.197              70.3
+slow    two cycles             5.797 (0.55 V, -100)   -1.032              54.4
+======  =====================  =====================  ==================  =========
+
+The worst case stays at the same output voltage and lag. The gain error
+moves by 0.24 and 0.62 points against its 10% limit and the zero-error
+charge by 0.01 and 0.17 fC against 3 fC, so the second cycle is not quite
+the settled one at slow. A three-cycle run with a 200 ps step limit took
+50 s but moved the zero-error charge by 0.11 fC at tt and 0.34 fC at slow,
+more than the shorter run, and was not kept.
+
+6.18 Mismatch samples started by a hand run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/pll.toml cp_charge --corner tt`` without
+``--samples 0`` starts the 30 mismatch samples of the ``_mc`` rows beside
+the corner run, 16 simulations at once on a shared machine. The first
+timing runs of section 6.17 did that and were stopped. Hand runs of this
+bench take ``--samples 0``.
 
 7 Runs
 ------

@@ -26,7 +26,7 @@ module model_filter_bench;
     for (int k = 0; k < 6000; k++) begin
       t       = (k + 0.5) * dt;
       current = 1e-6 * $sin(2.0 * pi * f * t);
-      mean    = loop.evolve(dt, current, 1'b0) / dt;
+      mean    = loop.evolve(dt, current, 1'b0, 1'b1) / dt;
       if (k >= 5000) begin
         re = re + 2.0 * mean * $sin(2.0 * pi * f * t) / 1000.0;
         im = im + 2.0 * mean * $cos(2.0 * pi * f * t) / 1000.0;

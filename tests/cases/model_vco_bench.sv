@@ -7,8 +7,9 @@
 // 0.65 V. The VCO starts a quarter cycle in and div_rst falls at 1 ns.
 module model_vco_bench;
   parameter TABLE = "model_vco_table.txt";
+  parameter BAND  = 10;
 
-  logic [3:0] band    = 4'd10;
+  logic [3:0] band    = BAND;
   real        vctrl   = 0.55;
   logic       div_rst = 1'b1;
   wire        div10, fb;
