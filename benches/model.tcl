@@ -133,12 +133,10 @@ for {set round 0} {$round < 8} {incr round} {
         fail $shifts
     }
     dict set shifts nominal 0.0
-    set tried {}
     set kept {}
     set missing {}
     foreach name {nominal low high} {
         set paths [model::search_paths $freqs [dict get $shifts $name]]
-        lappend tried {*}[dict get $paths tried]
         lappend kept {*}[dict get $paths kept]
         lappend missing {*}[dict get $paths missing]
     }

@@ -182,6 +182,23 @@ place of 60 (design review DR-36) would remove about 11% of the cost, so
 the rest must come from a smaller PFD and pump, a cheaper logic path or
 fewer time points per cycle.
 
+1.3 Scheduling of the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run`` makes one job of every bench at every corner and mismatch
+sample and runs up to ``-j`` of them at once, by default one for each core
+of the machine. Each job takes one core whatever it starts, so a command
+bench that runs three simulations still counts as one. The jobs start in
+the order of the rows that need them, the locked rows first, which puts
+``vco_bands``, ``vco_noise``, ``cp_dc`` and ``cp_stab`` ahead of the four
+``loop_tran`` runs and the four corners of ``model`` right after them.
+This was read from the scheduler in signoff's own source and agrees with
+the CI run of 6844e87, where the model's corners ran beside the four loop
+runs at a load of 15.8. With eight cores the loop runs leave four, and the
+model's four corners fill them, so the model bench runs one simulation at a
+time (model notes, section 2). A planted fault reruns its row's benches at
+every corner after the rows, when the loop runs have ended.
+
 2 Design failures
 -----------------
 

@@ -45,9 +45,11 @@ TABLE           parameter  band table, lines ``band vctrl_V freq_Hz``
 PHASE0          parameter  VCO phase at time 0 in cycles (0 to 1)
 ==============  =========  ===================================================
 
-A table line that is not three numbers, a band code outside 0 to 15, a
-vctrl that does not ascend or a band with fewer than two points stops the
-simulation with ``$fatal``.
+A table line that is not three numbers, a band code outside 0 to 15 or a
+vctrl that does not ascend stops the simulation with ``$fatal``, and so
+does a band without points when it is selected. A band of one point runs at
+that frequency for every vctrl, which serves the bands that the search only
+tries at vcal.
 
 1.2 Loop (pll_rnm)
 ~~~~~~~~~~~~~~~~~~
@@ -97,6 +99,11 @@ vcal, the band in which the VCO runs through reset, so the count windows of
 the search move over one ``div10`` period. It starts the VCO at p/16 of a
 cycle, so the VCO phase at the divider release moves over one cycle.
 
+The bench runs the grid one window phase at a time, 16 cases to a vvp run,
+because vvp's time per case grows with the cases in a run. With the model
+of commit 3ed9778 at typical a case took 0.11 s alone, 0.125 s in a run of
+16 and 0.25 s in the run of 256 that the bench made before.
+
 The bench runs the grid on three tables. The first is the measured one. In
 the second, every frequency is moved so that band b, the highest code at or
 above 2.5 GHz at 0.55 V, runs 1.5/16 of a count above 2.5 GHz less one count
@@ -111,8 +118,10 @@ keeps band b in no case.
 
 Every parameter comes from a run at the bench's corner. The decks are in
 ``benches/model/``, each composed under the corner's header and netlist, and
-they run one thread each, up to three at once (``MODEL_JOBS`` lowers this).
-The runs are listed below.
+they run one thread each and one at a time. ``signoff`` gives every bench
+run one core and runs the model's four corners beside the four loop runs,
+so the bench starts no second simulation in CI. ``MODEL_JOBS=2`` or ``3``
+runs more at once by hand. The runs are listed below.
 
 ============  ===========================================================
 deck          measures
@@ -121,6 +130,9 @@ vco_band      one band, vctrl held at 0.30 V for 120 ns, then 50 mV steps
               every 14 ns to 0.80 V. The frequency is read over seven
               periods in the last 4 ns of each step, and the control input
               as the charge of each step over its size.
+vco_point     one band at vcal alone, vctrl held 50 mV below it for 60 ns
+              and then stepped to it as in ``vco_band``, read over seven
+              periods in the last 4 ns of the 14 ns step
 pump_dc       up and down currents from 0.1 V to 0.1 V under vdd, with the
               switches held by a stand-in as in ``cp_dc``
 pump_zero     the circuit of ``cp_charge`` with the feedback edges on the
@@ -170,8 +182,31 @@ frequency every 5 ns. The frequency and the step charge are therefore read
 control capacitance. At typical the tables read about 1 MHz above those of
 ``vco_bands``, whose 8 ns steps end earlier in the settling.
 
-The bench checks what it reads. The band table must hold all 16 bands, each
-swept from 0.30 to 0.80 V and rising with vctrl. The conductances seen from
+The search reads a band only at vcal, where ``hold`` keeps vctrl, and the
+loop runs only in the band that the search keeps, so the bench simulates
+no other band. Bands 0 (in which the VCO runs through reset) and 8 (the
+first trial) get a point run. With 1/f^2 taken as linear in the code,
+they give a first guess of band b, and the guess and its two neighbours are
+swept. Then each round repeats the search of ``cal_ctrl`` on the points
+known so far. The exact search (keep a bit at or above 2.5 GHz) gives band
+b, whose sweep and that of b + 1 set the shifts of the two moved tables.
+On each of the three tables every path of the search is then followed. A
+count is the floor or the ceiling of f / 31.25 MHz, so both branches are
+followed where a band lies less than one count below 2.5 GHz, a range
+widened by 0.1 MHz at each end. A
+trial band without a point gets a point run and a band that a path keeps
+without a sweep gets a sweep, and the rounds end when neither is left. The
+table holds each swept band's curve and each other band's point. A case
+that keeps a band without a sweep stops the bench, and so does a window
+phase that printed fewer than its 16 cases. The bench prints the number of
+sweeps and point runs as ``vco_sweeps`` and ``vco_points``.
+
+The sweeps, point runs, ``div_latency`` and ``pump_zero`` use KLU. The
+sweep of band 5 at typical took 25.3 s with it against 29.3 s without, and
+``div_latency`` 13.2 s against 15 s, with every printed value the same.
+
+The bench checks what it reads. Each swept band must run from 0.30 to
+0.80 V and rise with vctrl. The conductances seen from
 ``vc2`` and ``vctrl`` must agree within 1% with the resistors read from
 ``vcp``, and every capacitance must be positive. Both pump currents must be
 positive over 0.3 to 0.8 V.
@@ -218,6 +253,8 @@ first_error_min_ns     ns      range of the first phase error after the release
 crossover_mhz          MHz     crossover of the band with the least margin
 kvco_max_mhz_v         MHz/V   its steepest local Kvco
 icp_ua, cin_pf                 its pump current and control input
+vco_sweeps                     bands swept from 0.30 to 0.80 V
+vco_points                     bands run at vcal alone
 =====================  ======  ==========================================================
 
 4 Results
@@ -290,6 +327,59 @@ and 57.1, 58.3, 59.3 and 54.7 deg at tt, slow, cold and fast. Its first
 errors at typical ran from -0.28 to 0.93 ns and did not reach the
 transistors' -0.445 ns, which led to the change.
 
+4.1 Reduced runs
+~~~~~~~~~~~~~~~~
+
+The bench of commit 3ed9778 swept all 16 bands and ran each table's 256
+cases in one vvp run, three runs at once. The present bench sweeps three
+bands and points three more at each of the two corners run, and runs one
+simulation at a time. Both were run with ``signoff sim signoff/pll.toml
+model --corner C --out /work/runs/runtime/NAME`` on the same netlists
+(extracted VCO core, schematic pump, filter, hold switches, PFD and
+dividers), the earlier one from an export of 3ed9778. The times are listed
+below, CPU being user plus system time of the whole command. The runs
+shared the eight cores with two to six other simulations.
+
+=====================  ==========  ==========  ===========  ==========
+run                    tt before   tt after    slow before  slow after
+=====================  ==========  ==========  ===========  ==========
+folder                 base_tt     final_tt    base_slow    final_slow
+runs at once           3           1           3            1
+wall time (s)          250         193         263          189
+CPU time (s)           699         191         747          187
+bands swept            16          3           16           3
+bands at vcal alone    0           3           0            3
+=====================  ==========  ==========  ===========  ==========
+
+At typical the present run spent 20 s on the three point runs (bands 0, 8
+and 7), 70 s on the three sweeps (bands 4 to 6), 25 s on the pump, filter
+and divider runs and 75 s on the 48 vvp runs with their compilation. Before,
+the 16 sweeps took about 430 CPU seconds and the three vvp runs 64 s each.
+The printed figures at typical are the same as before except those below,
+which moved with the point runs, the window step that band 0 sets and the
+shorter ``pump_zero`` runs (pump notes).
+
+=====================  ==========  =========
+figure                 before      after
+=====================  ==========  =========
+lock_band_cases        182         180
+worst_case             678         650
+lock_cycles_low_end    59          60
+first_error_min_ns     -0.522      -0.507
+first_error_max_ns     0.698       0.713
+vctrl_low_v            0.41758     0.41753
+vctrl_high_v           0.67338     0.67339
+zero_charge_fc         0.813       0.836
+reset_ps               249.71      249.75
+=====================  ==========  =========
+
+At slow every row figure is the same as before, and the figures that moved
+are ``worst_case`` (618 to 588), ``first_error_min_ns`` (-0.231 to
+-0.243), ``first_error_max_ns`` (0.806 to 0.793), the final vctrl range
+(0.4187 to 0.6625 V before, 0.4187 to 0.6624 V after) and
+``zero_charge_fc`` (-1.759 to -1.753). The bench swept bands 5 to 7 and
+pointed bands 0, 4 and 8 there.
+
 5 Planted fault
 ---------------
 
@@ -318,6 +408,16 @@ configuration is ``[[fault]]`` with name ``lpf_r2_length``, this patch,
 corner was simulated with the fault. The margin of each other corner,
 recomputed from that corner's printed parameters with R2 scaled by the same
 9.68, falls to 44.5 deg at slow, 46.3 deg at cold and 42.5 deg at fast.
+
+The fault was applied again to a copy of the tree for the reduced bench
+(``cp -a``, ``patch -p1``, ``make netlist``), and ``signoff sim
+signoff/pll.toml model --corner tt --out /work/runs/runtime/fault_tt`` was
+run there. ``loop_pm`` read 43.77 deg against 57.11 deg without the fault,
+R2 9.662 kohm, crossover 1.209 MHz, ``model_lock`` 44 and
+``model_cal_lock`` 131 cycles, and the command exited non-zero with the row
+missed. The run took 195 s of wall time and 193 s of CPU, with the two
+corner runs of section 4.1 beside it. The other corners were not run with
+the fault.
 
 6 Design failures
 -----------------
@@ -375,6 +475,32 @@ recomputed from that corner's printed parameters with R2 scaled by the same
     release. The worst over every case is printed as ``lock_cycles_worst``
     and still bounds ``cal_lock_cycles``.
 
+6.9 Point runs read above the sweeps
+    Cause: the first point run held vctrl at vcal from the start and read
+    the frequency after 60 ns. At typical it read 1.9 MHz above the sweep
+    of ``vco_band`` at 0.55 V (1.4 MHz for band 0, 1.1 MHz after 120 ns),
+    because the sweep reads each step 14 ns after it, in the varactor's
+    bias tail. On the high-end table band 7 then came 0.1 MHz inside one
+    count below 2.5 GHz, so the bench swept it as well, and the run took
+    295 s at one run at a time. Fix: the point run holds vctrl 50 mV below
+    vcal for 60 ns and reads the last step as the sweep does. It reads 1.1
+    MHz above the sweep at 74 ns, and band 7 is no longer swept.
+
+6.10 Cases of a table in one vvp run
+    Cause: vvp's time per case grew from 0.11 s alone to 0.25 s in the run
+    of 256 cases, and the three tables took 64 s each. Fix: one window
+    phase, 16 cases, to a run.
+
+6.11 Calls in the model's inner loops
+    Cause: vvp runs every function and task call as a new thread, and each
+    filter step made five calls (the node voltage, the step, the mean ahead
+    with its own step and copies of the modes) while every divider edge
+    called the count. Fix: ``evolve`` takes a commit flag and returns the
+    mean ahead without touching the modes, the node voltage and the count
+    are written out in place, and ``$realtime`` is read once a block. A
+    16-case run took 1.5 s against 2.2 s, with the same records to the
+    last digit.
+
 7 Open points
 -------------
 
@@ -390,6 +516,7 @@ recomputed from that corner's printed parameters with R2 scaled by the same
 - The hold switches are ideal, so every filter node starts at exactly vcal.
 - The divider latency is taken with the 600 ohm stand-in of ``div_range``,
   not with ``vco_buf``.
-- At 3.8 to 4.5 minutes a corner with three runs at once (estimated from
-  the runs above), the bench runs longer than the plan's 3 minutes. The 16
-  band runs take most of it.
+- At about 3.2 minutes a corner with one run at a time (section 4.1), the
+  bench takes its 4 minutes with little margin on a loaded machine. Cold
+  and fast were not run with the reduced bench. The 48 vvp runs and the
+  three sweeps take three quarters of it.
