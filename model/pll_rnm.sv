@@ -56,9 +56,9 @@ module vco_div_rnm (
 
   // Linear in vctrl between the band's points, held beyond the ends. Unknown
   // inputs read as band 0 and 0 V, so the VCO keeps running. The model bench
-  // gives the bands that the search only tries a single point at vcal and
-  // leaves out the bands that no case reaches, so a band is checked when it
-  // is selected.
+  // gives a band that the search only tries one point, at vcal, and leaves
+  // out the bands that no case reaches, so a missing band stops the run when
+  // it is selected.
   function real frequency(input logic [3:0] code_bits, input logic [63:0] bits);
     integer code, first, last;
     real    v, share;

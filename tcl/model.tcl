@@ -205,21 +205,6 @@ proc model::interpolate {xs ys x} {
 # ----------------------------------------------------------------------------
 # Band table and its end cases
 # ----------------------------------------------------------------------------
-# Band that the search keeps with counts free of quantization: the highest
-# code that still runs at or above the target at vcal. Higher codes run
-# lower, as bands::figures requires.
-proc model::expected_band {curves} {
-    variable target
-    variable vcal
-    set chosen 0
-    dict for {band curve} $curves {
-        if {[bands::at $curve $vcal] >= $target && $band > $chosen} {
-            set chosen $band
-        }
-    }
-    return $chosen
-}
-
 # Shifts of the whole table that put the search at each end of its window,
 # from the frequencies at vcal by band (freqs). One count is count_hz at the
 # VCO, so a band reads 80 in a share of the window phases equal to the

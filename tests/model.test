@@ -21,21 +21,6 @@ proc read_text {path} {
     return $text
 }
 
-# Curves of model_vco_table.txt: band b runs at 2.8 GHz - 36 MHz b
-# + 200 MHz/V (vctrl - 0.55).
-proc linear_curves {} {
-    set curves [dict create]
-    for {set band 0} {$band < 16} {incr band} {
-        set curve {}
-        for {set k 0} {$k <= 10} {incr k} {
-            set v [expr {0.30 + 0.05 * $k}]
-            lappend curve [list $v [expr {2.8e9 - 36e6 * $band + 200e6 * ($v - 0.55)}]]
-        }
-        dict set curves $band $curve
-    }
-    return $curves
-}
-
 # Runs the model in Icarus with the given top, parameters and sources, in the
 # folder of the test cases. Returns what it printed.
 proc icarus {top parameters sources} {
@@ -110,12 +95,8 @@ test model-7 {interpolation holds the ends} -body {
 # ----------------------------------------------------------------------------
 # Band table ends
 # ----------------------------------------------------------------------------
-test model-8 {the search keeps the last band at or above 2.5 GHz} -body {
-    model::expected_band [linear_curves]
-} -result 8
-
-# Frequencies at 0.55 V of linear_curves: band b runs at 2800 - 36 b MHz, so
-# band 8 runs at 2512 MHz and band 9 at 2476 MHz.
+# Frequencies at 0.55 V of model_vco_table.txt: band b runs at 2800 - 36 b
+# MHz, so band 8 runs at 2512 MHz and band 9 at 2476 MHz.
 proc linear_points {{bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     set freqs [dict create]
     foreach band $bands {
@@ -123,6 +104,10 @@ proc linear_points {{bands {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     }
     return $freqs
 }
+
+test model-8 {the search keeps the last band at or above 2.5 GHz} -body {
+    model::nominal_band [linear_points]
+} -result {8 {}}
 
 test model-9 {the shifts put band 8 at each end of the window} -body {
     set shifts [model::end_shifts [linear_points] 8]

@@ -196,8 +196,11 @@ This was read from the scheduler in signoff's own source and agrees with
 the CI run of 6844e87, where the model's corners ran beside the four loop
 runs at a load of 15.8. With eight cores the loop runs leave four, and the
 model's four corners fill them, so the model bench runs one simulation at a
-time (model notes, section 2). A planted fault reruns its row's benches at
-every corner after the rows, when the loop runs have ended.
+time (model notes, section 2). The planted faults are checked last, side
+by side, each in its own copy of the project, and each reruns its row's
+benches at every corner. The filter fault therefore costs one model run of
+about 3.2 minutes at each corner, beside the pump fault's four
+``cp_charge`` runs.
 
 2 Design failures
 -----------------
