@@ -380,6 +380,18 @@ are ``worst_case`` (618 to 588), ``first_error_min_ns`` (-0.231 to
 ``zero_charge_fc`` (-1.759 to -1.753). The bench swept bands 5 to 7 and
 pointed bands 0, 4 and 8 there.
 
+The fast corner was run once with the reduced bench (``final_fast``, with
+one or two other simulations on the machine) and took 313 s of wall time
+and 309 s of CPU, over the 4 minutes. Its bands lie 28.3 MHz apart near
+2.5 GHz, less than the 28.3 MHz plus a tenth of a count that keeps band b +
+2 out of the high-end table and band b - 2 out of the low-end one, so the
+bench swept bands 2 to 6 and pointed bands 0, 2, 6, 7 and 8. Band 6 was
+kept by 18 cases of the high-end table, one of which is the worst case (61
+cycles), and band 2 by none. The vvp runs took 104 s there against 75 s at
+typical. The row figures were those of the earlier runs: 135 and 61 cycles
+(60 for the typical band 5) and 54.74 deg. Cold was not run with the
+reduced bench.
+
 5 Planted fault
 ---------------
 
@@ -516,7 +528,9 @@ the fault.
 - The hold switches are ideal, so every filter node starts at exactly vcal.
 - The divider latency is taken with the 600 ohm stand-in of ``div_range``,
   not with ``vco_buf``.
-- At about 3.2 minutes a corner with one run at a time (section 4.1), the
-  bench takes its 4 minutes with little margin on a loaded machine. Cold
-  and fast were not run with the reduced bench. The 48 vvp runs and the
-  three sweeps take three quarters of it.
+- The bench takes about 3.2 minutes at tt and slow but 5.2 minutes at
+  fast, where five bands are swept (section 4.1). A band that a case can
+  keep only through a count read in less than one window phase (band 2 at
+  fast) could be swept only when a case keeps it, at the cost of running
+  its table again. A point run is also wasted when its band is swept
+  later (bands 2 and 6 at fast). Cold was not run.
