@@ -382,10 +382,12 @@ pointed bands 0, 4 and 8 there.
 
 The fast corner was run once with the reduced bench (``final_fast``, with
 one or two other simulations on the machine) and took 313 s of wall time
-and 309 s of CPU, over the 4 minutes. Its bands lie 28.3 MHz apart near
-2.5 GHz, less than the 28.3 MHz plus a tenth of a count that keeps band b +
-2 out of the high-end table and band b - 2 out of the low-end one, so the
-bench swept bands 2 to 6 and pointed bands 0, 2, 6, 7 and 8. Band 6 was
+and 309 s of CPU, over the 4 minutes. Band 6 runs 26.2 MHz below band 5
+there, less than the 28.4 MHz (one count less 1.5/16 of a count, plus the
+0.1 MHz guard) that keeps band b + 2 out of the high-end table. On the
+low-end table band 3 lies 0.95 MHz under 2.5 GHz, so band 2 is kept where
+band 3 reads 79. The bench therefore swept bands 2 to 6 and pointed bands
+0, 2, 6, 7 and 8. Band 6 was
 kept by 18 cases of the high-end table, one of which is the worst case (61
 cycles), and band 2 by none. The vvp runs took 104 s there against 75 s at
 typical. The row figures were those of the earlier runs: 135 and 61 cycles
