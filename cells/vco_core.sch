@@ -126,26 +126,28 @@ N 40 500 600 500 {lab=outn}
 N 560 600 560 470 {lab=outp}
 N 560 470 0 470 {lab=outp}
 T {varactor bias ladder} 940 -440 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RL1 w=1e-6 l=10.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -300 0 0 {name=RL1 w=0.5e-6 l=10.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l17 lab=vdd}
 T {vb2 at 0.76 vdd} 860 -295 0 0 0.2 0.2 {}
 N 1000 -270 1000 -240 {lab=vb2}
 N 1000 -240 1000 -210 {lab=vb2}
-C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=RL2 w=1e-6 l=14.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -180 0 0 {name=RL2 w=0.5e-6 l=14.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {vb1 at 0.46 vdd} 860 -175 0 0 0.2 0.2 {}
 N 1000 -150 1000 -120 {lab=vb1}
 N 1000 -120 1000 -90 {lab=vb1}
-C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=RL3 w=1e-6 l=21.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -60 0 0 {name=RL3 w=0.5e-6 l=21.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l18 lab=vss}
-T {12 k in all, 100 uA,} 860 0 0 0 0.2 0.2 {}
-T {2 to 3 k at the taps} 860 20 0 0 0.2 0.2 {}
+T {24 k in all, 50 uA, 4 to 6 k} 860 0 0 0 0.2 0.2 {}
+T {at the taps, 10 to 14 ns with CL} 860 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 -210 0 0 {name=CL2 model=cap_cmim w=20e-6 l=20e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -180 0 0 {name=l19 lab=vss}
 N 1000 -240 1120 -240 {lab=vb2}
+C {devices/lab_pin.sym} 1060 -240 0 1 {name=l82 lab=vb2}
 T {2.4 pF} 1135 -175 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 -90 0 0 {name=CL1 model=cap_cmim w=20e-6 l=20e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -60 0 0 {name=l20 lab=vss}
 N 1000 -120 1120 -120 {lab=vb1}
+C {devices/lab_pin.sym} 1060 -120 0 1 {name=l83 lab=vb1}
 T {2.4 pF} 1135 -55 0 0 0.2 0.2 {}
 N 1120 -120 1400 -120 {lab=vb1}
 N 1120 -240 1240 -240 {lab=vb2}
@@ -221,12 +223,30 @@ C {devices/lab_pin.sym} 1560 330 0 1 {name=l38 lab=vctrl}
 C {devices/lab_pin.sym} 1560 360 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1560 390 0 1 {name=l40 lab=vctrl}
 T {45 x 2/0.5, tunes above 0.55 V at ss} 1580 300 0 0 0.2 0.2 {}
+T {biased at vdd through RF3p and RF3n} 1580 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 420 0 0 {name=RV3p w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {5.2 k} 1420 410 0 0 0.2 0.2 {}
-N 1400 450 1400 480 {lab=vdd}
-N 1400 480 1960 480 {lab=vdd}
-N 1960 480 1960 450 {lab=vdd}
-C {devices/lab_pin.sym} 1400 480 0 0 {name=l41 lab=vdd}
+N 1400 450 1400 480 {lab=vb3p}
+C {devices/lab_pin.sym} 1400 480 0 0 {name=l41 lab=vb3p}
+N 1960 450 1960 480 {lab=vb3n}
+C {devices/lab_pin.sym} 1960 480 0 1 {name=l84 lab=vb3n}
+C {sg13g2_pr/rppd.sym} 1300 560 0 0 {name=RF3p w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1300 530 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1300 590 0 0 {name=l86 lab=vb3p}
+T {10 k, 12 ns with CF3p} 1140 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 620 0 0 {name=CF3p model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 590 0 0 {name=l87 lab=vb3p}
+C {devices/lab_pin.sym} 1400 650 0 0 {name=l88 lab=vss}
+T {2 x 20 um, 1.2 pF, passes a} 1180 660 0 0 0.2 0.2 {}
+T {tenth of vdd at 50 MHz with RV3p} 1180 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2060 560 0 0 {name=RF3n w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2060 530 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 2060 590 0 1 {name=l90 lab=vb3n}
+T {10 k, as RF3p} 2080 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 620 0 0 {name=CF3n model=cap_cmim w=20e-6 l=20e-6 m=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 590 0 1 {name=l91 lab=vb3n}
+C {devices/lab_pin.sym} 1960 650 0 1 {name=l92 lab=vss}
+T {1.2 pF, as CF3p} 1980 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1960 300 0 0 {name=CV3n model=cap_cmim w=25.1e-6 l=25.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 270 0 0 {name=l42 lab=outn}
 T {about twice the varactor} 1980 310 0 0 0.2 0.2 {}

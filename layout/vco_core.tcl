@@ -411,9 +411,9 @@ foreach side {-1 1} net {cl1 cl2} {
 }
 
 # RL3 and RL2 stand on the left, RL1 on the right.
-lassign [resistor rl3 -97.0 36.0 1 21.2] rl3_top rl3_bottom
-lassign [resistor rl2 -97.0 57.0 1 14.1] rl2_top rl2_bottom
-lassign [resistor rl1 97.0 78.0 1 10.8] rl1_top rl1_bottom
+lassign [resistor rl3 -97.0 36.0 0.5 21.2] rl3_top rl3_bottom
+lassign [resistor rl2 -97.0 57.0 0.5 14.1] rl2_top rl2_bottom
+lassign [resistor rl1 97.0 78.0 0.5 10.8] rl1_top rl1_bottom
 rect metal2 -97.5 $rl3_top -96.5 $rl2_bottom
 stack -97.0 $rl3_bottom 2 3
 rect metal3 [expr {-$rail_vss - 0.8}] [expr {$rl3_bottom - 0.4}] -97.0 [expr {$rl3_bottom + 0.4}]
@@ -429,6 +429,10 @@ rect metal3 96.5 $vb2_y 97.5 $rl1_bottom
 stack 97.0 $rl1_top 2 3
 rect metal3 97.0 [expr {$rl1_top - 0.4}] [expr {$rail_vdd + 0.8}] [expr {$rl1_top + 0.4}]
 stack $rail_vdd $rl1_top 3 4
+box values -92.0 [expr {$vb1_y - 0.4}] -91.0 [expr {$vb1_y + 0.4}]
+label vb1 c metal4
+box values -92.0 [expr {$vb2_y - 0.4}] -91.0 [expr {$vb2_y + 0.4}]
+label vb2 c metal3
 
 # ----------------------------------------------------------------------------
 # Varactor sections
@@ -436,12 +440,13 @@ stack $rail_vdd $rl1_top 3 4
 # Each section is a coupling capacitor on the trunk, a gate resistor to its
 # ladder tap and rows of 1 um fingers whose diffusions all sit on vctrl.
 set vctrl_x 74.6
+set rf3_x   78.6
 set rv_x    37.0
 set gv_x    38.4
 set sections {
     1 125.0  24.1 38 3 vb1
     2 151.35 24.6 38 2 vb2
-    3 178.2  25.1 30 3 vdd
+    3 178.2  25.1 30 3 vb3
 }
 set vctrl_rows {}
 foreach {k yc side_a nf rows tap} $sections {
@@ -516,9 +521,10 @@ foreach {k yc side_a nf rows tap} $sections {
                 rect metal4 [expr {$side * 35.5 - 0.4}] $vb2_y [expr {$side * 35.5 + 0.4}] $rv_bottom
                 rect metal4 [expr {$side * 35.5}] [expr {$rv_bottom - 0.4}] [expr {$side * $rv_x}] [expr {$rv_bottom + 0.4}]
             }
-            vdd {
-                rect metal4 [expr {$side * $rv_x}] [expr {$rv_bottom - 0.4}] [expr {$side * ($rail_vdd + 0.8)}] \
+            vb3 {
+                rect metal4 [expr {$side * $rv_x}] [expr {$rv_bottom - 0.4}] [expr {$side * ($rf3_x + 0.4)}] \
                     [expr {$rv_bottom + 0.4}]
+                set rf3_y $rv_bottom
             }
         }
     }
@@ -530,6 +536,42 @@ foreach side {-1 1} {
 set vctrl_y [expr {125.0 + 2.0}]
 rect metal3 [expr {-$vctrl_x - 0.3}] [expr {$vctrl_y - 0.3}] [expr {$vctrl_x + 0.3}] [expr {$vctrl_y + 0.3}]
 port_label vctrl metal3 -1.0 [expr {$vctrl_y - 0.3}] 1.0 [expr {$vctrl_y + 0.3}]
+
+# ----------------------------------------------------------------------------
+# Top section bias filter
+# ----------------------------------------------------------------------------
+# RF3 lies between the ties of sections 2 and 3 and feeds the top section's
+# gate resistor on Metal4.  CF3 is two units below it, between the ties of
+# sections 1 and 2 and under section 1, with its top plates strapped on
+# TopMetal1 up to the bias node.
+set rf3_at 162.0
+foreach side {-1 1} suffix {p n} {
+    lassign [resistor rf3$suffix [expr {$side * ($rf3_x + 10.41)}] $rf3_at 0.5 20 1] right left
+    set inner [expr {$side < 0 ? $right : $left}]
+    set outer [expr {$side < 0 ? $left : $right}]
+    stack $inner $rf3_at 2 4
+    stack $outer $rf3_at 2 4
+    rect metal4 [expr {$outer - $side * 0.4}] [expr {$rf3_at - 0.4}] [expr {$side * ($rail_vdd + 0.8)}] \
+        [expr {$rf3_at + 0.4}]
+    rect metal4 [expr {$side * $rf3_x - 0.4}] [expr {$rf3_at - 0.6}] [expr {$side * $rf3_x + 0.4}] \
+        [expr {$rf3_y + 0.4}]
+    box values [expr {$side * $rf3_x - 0.4}] [expr {$rf3_at + 2.0}] [expr {$side * $rf3_x + 0.4}] \
+        [expr {$rf3_at + 3.0}]
+    label vb3$suffix c metal4
+
+    set x [expr {$side * 90.0}]
+    mim cf3${suffix}a $x 105.0 20
+    mim cf3${suffix}b $x 135.3 20
+    rect metal6 [expr {$x - 1.5}] 105.0 [expr {$x + 1.5}] 158.0
+    stack [expr {$side * 83.0}] 157.0 4 6
+    rect metal6 [expr {$side * 83.0}] 156.0 $x 158.0
+    rect metal4 [expr {$side * $rf3_x}] 156.2 [expr {$side * 83.0}] 157.8
+    rect metal4 [expr {$side * $rf3_x - 0.4}] 156.2 [expr {$side * $rf3_x + 0.4}] $rf3_at
+    foreach y {105.0 135.3} {
+        rect metal5 [expr {$side * 99.0}] [expr {$y - 1.0}] [expr {$side * ($rail_vss + 0.8)}] [expr {$y + 1.0}]
+        stack [expr {$side * $rail_vss}] $y 4 5
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Capacitor bank
