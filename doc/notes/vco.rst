@@ -53,9 +53,13 @@ gives a dome-shaped Kvco over about 0.5 V of ``vctrl``, and the staggered
 domes add up to a flat one. A section turns over near its gate bias less a
 threshold, so at ff and 85 C the top section turns over above 0.8 V and the
 middle one carries the tuning above 0.55 V, while at ss the top section
-carries it. The two lower biases come from a 12 kohm ladder (100 uA) with
-2.4 pF decoupling, and every gate resistor is 5.2 kohm. Low source
-resistance matters here. The gate nodes move whenever the amplitude, the
+carries it. The two lower biases (``vb1`` and ``vb2``) come from a 24 kohm
+ladder (50 uA) with 2.4 pF on each tap, which gives 10 to 14 ns at the taps.
+The top section's bias (``vb3p`` and ``vb3n``, one a side) comes from vdd
+through RF3p and RF3n (10 kohm) with CF3p and CF3n (1.2 pF), a 12.5 ns pole,
+so every section keeps vdd as its DC reference and the supply reaches the
+varactor gates attenuated at 50 MHz (section 6). Every gate resistor is
+5.2 kohm. Low source resistance matters here. The gate nodes move whenever the amplitude, the
 band or ``vctrl`` changes, and the frequency follows them until they
 settle.
 
@@ -73,7 +77,7 @@ vdd     supply     1.08 to 1.32 V
 vss     supply     ground
 ======  =========  ==========================================================
 
-The cell draws 3.0 mA at typical, of which 2.9 mA is the tail, 100 uA the
+The cell draws 3.0 mA at typical, of which 2.9 mA is the tail, 50 uA the
 varactor ladder and 20 uA the diode. With the earlier sections of 57, 29
 and 57 devices (2% more gate area than now) the control input loaded the
 filter with 1.4 pF at 0.8 V, 1.9 pF at 0.55 V and 3.0 pF at 0.3 V while
@@ -86,7 +90,9 @@ mirror at the top, the two cross-coupled pairs with CC1, CC2 and the ``vbp``
 divider between them, the ladder and the three sections on the right, and
 the four bank bits along the bottom, each with its inverter, plates, switch
 and bias resistors. Only supplies and ports are labels, apart from ``tail``,
-which the benches probe as ``xcore.tail``.
+which the benches probe as ``xcore.tail``, and the four varactor bias nodes
+``vb1``, ``vb2``, ``vb3p`` and ``vb3n``, which vco_push holds. The layout
+labels them as well, so the extraction keeps the names.
 
 2 Tank inductor (vco_ind)
 -------------------------
@@ -159,6 +165,9 @@ and its resistance is not extracted. The varactor sections are rows of
 1/0.5 um fingers (three rows of 38, two of 38 and three of 30), the bank has
 one unit a row with its 4 x 3.75/0.13 um switch on the axis between its two
 plates, and each bit's bias resistors lie in the gap above its first row.
+RF3p and RF3n lie outside the varactor sections, between the ties of
+sections 2 and 3, and CF3p and CF3n (two 20 um units a side) stand below
+them beside section 1, with their bottom plates on the vss rails.
 
 The schematic follows the drawing. The tail is two halves, each 40 um
 capacitor (CC1, CC2, CL1, CL2) is four 20 um units (m = 4 on the sheet)
@@ -285,8 +294,8 @@ Every band row holds at every crossing. The least margins are 39 MHz over
 ``band_high`` at ff_wcs_cold, 3.0 MHz over ``band_tune_up`` at ff_hot and
 64 MHz under ``band_low`` at ss_bcs_cold.
 
-6 Operating point and noise
----------------------------
+6 Operating point, noise and pushing
+------------------------------------
 
 The operating point and start-up come from vco_op in band 15. The margin
 is the tail's Vsd less its Vdsat at the operating point, the current is
@@ -327,26 +336,84 @@ reading at the pair-off resonance gave -112.6 dBc/Hz from Rp 364 ohm and
 Q 9.6. The 1/f term is the largest, and the PMOS pair leads it, ahead of
 the NMOS pair and RG1 and RG2 (hand runs of pair_noise).
 
-Supply pushing comes from ``vco_push``: band 6, vctrl at 0.55 V, vdd moved
-by 10 mV each way. ``signoff sim signoff/pll.toml vco_push`` on the
-schematic gave the figures below.
+6.1 Supply pushing
+~~~~~~~~~~~~~~~~~~
 
-========  ===============  ========
-corner    pushing (MHz/V)  f0 (MHz)
-========  ===============  ========
-tt        -186             2504.4
-slow      -302.5           2536.9
-cold      -382             2557.3
-fast      -163.5           2478.9
-========  ===============  ========
+Supply pushing comes from ``vco_push`` in band 6 with vctrl at 0.55 V.
+DC pushing is the frequency difference between runs at vdd + 10 mV and
+vdd - 10 mV. The core's share is the same difference with ``vb1``, ``vb2``,
+``vb3p`` and ``vb3n`` held by ideal sources at their operating points, and
+the ladder's share is the rest. The 50 MHz figure comes from a 10 mV, 50 MHz
+tone on vdd. The instantaneous frequency is taken from the zero-crossing
+periods over four tone cycles after 60 ns of tone, and a 50 MHz sine and
+cosine and a ramp are fitted to it by least squares. The figure is the
+magnitude of the tone's deviation per volt with the sign of its in-phase
+part, and the in-phase and quadrature parts are printed beside it. The
+bench prints the same figure with the bias nodes held (``core_50m_mhz_v``).
 
-The ladder taps are not filtered. A hand AC at tt from vdd to the varactor
-bias puts the 50 MHz pushing near 0.22 of the DC figure, so a filter on the
-vdd tap (about 20 kohm and 2.4 pF) would lower a 50 MHz supply tone by about
-11 dB, but it leaves the DC pushing of the table unchanged. The pushing at
-cold is larger than the ladder explains, which points at the tail's
-headroom at ss and 1.08 V; that is not yet shown by a run.
+``signoff sim signoff/pll.toml vco_push --corner C`` on the extracted core
+of commit 67b2a3d gave the figures below (run folders
+``/work/runs/vco/push_C``). All figures are in MHz/V.
 
+========  ======  ======  ======  ============  ==================
+corner    DC      ladder  core    50 MHz        core at 50 MHz
+========  ======  ======  ======  ============  ==================
+tt        -150    -132    -18     -176.2        -182.4
+slow      -274    -184.5  -89.5   -177.6        -187.1
+cold      -342.5  -196.5  -146    -295.3        -304.5
+fast      -157.5  -103    -54.5   -229.7        -232.8
+========  ======  ======  ======  ============  ==================
+
+The row of pushing within 50 MHz/V at 50 MHz is missed at every corner.
+The ladder and top-section filters leave under 10 MHz/V of the ladder's
+part at 50 MHz, and the core's own part is larger at 50 MHz than at DC.
+Before this change the same bench gave -325.4 MHz/V at 50 MHz at cold
+(-303.9 MHz/V with the nodes held), on the extracted core of 3ed9778.
+
+The core's part was split by hand runs of the bench at cold on the
+extracted netlist of 3ed9778, each with one element replaced by an ideal
+one, as listed below (MHz/V).
+
+==================================================  ======  =======  ======  =============
+case                                                DC      core DC  50 MHz  core at 50 MHz
+==================================================  ======  =======  ======  =============
+as drawn                                            -344.5  -147     -325.4  -303.9
+tail replaced by an ideal 2.56 mA source            -237.5  -44.5    -88.3   -48.5
+as above, with b1 and b2 from a quiet source        -189.5  3.5      -54.9   -13.1
+tail gate from an ideal source at vdd less its Vsg  -335    -135.5   -159.3  -126.7
+10 pF from the tail gate to vdd                     -342    -144     -216.4  -185.2
+10 pF from vbp to vdd                               -343.5  -148.5   -283.5  -273.3
+tail and diode at L = 0.5 um, W doubled, 10 pF      -306    -98      -211.1  -176.0
+==================================================  ======  =======  ======  =============
+
+At 50 MHz the tail gate does not follow vdd. Its node is driven by the
+diode's 1/gm (about 4 kohm at 20 uA) and the tail's gate capacitance, and a
+few percent of lag gives gm times that in current, against a gds that is
+only 1/24 of gm at cold. That part is -155 MHz/V at cold. The tail's output
+conductance gives about -100 MHz/V, and the band bits, whose high level is
+vdd, 35 to 48 MHz/V. Holding the gate to vdd with a capacitor works but
+slows the bias start-up (section 8.18). The PMOS gate bias held to vdd
+gains little, because CC1 and CC2 hold the gates to the tank at 50 MHz.
+With 40 pF on the tail gate and the filters of this change, the 50 MHz
+figure read -41, -80, -140 and -76 MHz/V at tt, slow, cold and fast (hand
+runs of the tone alone, ideal capacitor), so the tail's output conductance
+must also fall before the row is met at slow, cold and fast.
+
+After a supply ramp of 100 ns from 0 V at cold, with a 2 fC kick at the end
+of the ramp, the frequency came within 1 MHz of its final value 157 ns after
+the end of the ramp, and ``vb1`` and ``vb2`` came within 1 mV of theirs
+257 ns after it. This is a hand run of vco_push's circuit over 700 ns on the
+extracted core of 67b2a3d (folder ``/work/runs/vco/exp/P_final_cold``). In
+the same run ``vb3p`` still drifted by 3 mV between 350 and 530 ns, from the
+varactors' gate current through RF3p, which also holds ``vb3p`` and
+``vb3n`` within 7 mV of vdd. The ramp was not run at the other corners or on
+the core before this change.
+
+The supply-noise density at 1 MHz that keeps the VCO term within 1 dB of
+its -113.5 dBc/Hz at slow makes the supply term 5.87 dB lower, -119.4 dBc/Hz.
+With the DC pushing at slow (274 MHz/V) as the pushing at 1 MHz, that is
+5.5 nV/sqrt(Hz). The pushing at 1 MHz was not measured, and the tail gate's
+lag may already raise it there.
 
 7 Testbenches
 -------------
@@ -527,10 +594,63 @@ band 15 at slow fell from 229 to 199.5 ohm, and the noise estimate at slow
 to -113.1 dBc/Hz. The gm margin scales to about 2.3 against the 2.5 aim.
 The switch is now 15 um, which keeps 39 MHz over ``band_high`` there.
 
+8.17 Ladder filter against the core's own part
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ladder's filter was expected to carry most of the 50 MHz figure, since
+the ladder is 57% of the DC pushing at cold. On the extracted core before
+this change, the 50 MHz tone gave -325 MHz/V at cold, of which the core
+with its bias nodes held gave -304 MHz/V, against -147 MHz/V for the
+core's DC part. The RC sections at the taps and the varactor gates already
+passed less than a third of the ladder's part at 50 MHz, so the filter moves
+the 50 MHz figure by some 30 MHz/V and the row stays missed. The hand runs
+that split the core's part are listed in section 6.
+
+8.18 Tail gate held to vdd by a MOS capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A PMOS capacitor from the tail gate (``ib``) to vdd removes most of the
+core's 50 MHz excess over its DC part: 10 pF gave -188 MHz/V at cold
+against -304 MHz/V, and 40 pF gave -41 MHz/V at tt. It was drawn (two
+250/2 um devices under the NMOS row, 10.4 pF) and then taken out, because
+the 20 uA that the bias block sinks from ``ib`` must slew the whole
+capacitance by the tail's Vsg after power-up. In a 100 ns supply ramp at
+cold the frequency reached 1 MHz of its final value at 522 ns with 10 pF,
+against 245 ns without it (hand runs on the extracted netlist with ideal
+capacitors), which the reset hold cannot pay for. A start-up path that
+discharges the gate while the supply ramps would allow the capacitor and is
+left open.
+
+8.19 First drawing of the MOS capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Metal3 plate over the left device ran from its left edge outward, so 25
+of its source and drain stripes were left open and LVS failed. With the
+plate fixed, the generator's Metal2 stripes at L = 2 um came within 0.15 um
+of the gate strap (52 M2.b errors), and a TopMetal1 strap of 1.6 um broke
+TM1.a. The stripes' vias were cut to 80% of the finger and the strap
+widened to 2 um, which passed DRC and LVS before the device was removed.
+
+8.20 Cases named by words in the control block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first vco_push compared its loop variable with words (``if $case =
+nominal``), which ngspice reads as vector names, so every run took the
+nominal branch. The cases are numbered now.
+
 9 Open items
 ------------
 
 The items below miss the design aims or were not run.
+
+- Pushing at 50 MHz is -176 to -295 MHz/V (section 6.1) against the
+  50 MHz/V of the design review (DR-28). The tail gate's lag behind vdd and
+  the tail's output conductance dominate it. A capacitor on the tail gate
+  needs a start-up path for the gate, and the output conductance a longer
+  or cascoded tail, which the 100 mV of margin at slow does not yet allow.
+- The pushing at 1 MHz was not measured, so the supply-noise density of
+  section 6.1 rests on the DC pushing.
+- vco_push and vco_bands of this change were not run at the crossings.
 
 - The drawn wiring is 133.7 fF on ``outp`` against the 100 fF a side of the
   design review (DR-21). Without the parts that lie across a capacitor the
