@@ -409,6 +409,26 @@ varactors' gate current through RF3p, which also holds ``vb3p`` and
 ``vb3n`` within 7 mV of vdd. The ramp was not run at the other corners or on
 the core before this change.
 
+The other rows on the same extracted core are given below, from
+``signoff sim signoff/pll.toml BENCH --corner C`` (folders
+``/work/runs/vco/bands_C`` and ``op_C``). The least tuning above 0.55 V fell
+from 35.8 to 33.3 MHz at fast and from 43.9 to 41.6 MHz at tt.
+
+========  =======  =====  =====  ==========  =========  =======  =====  ========
+corner    overlap  fmin   fmax   down over   up min     margin   core   start
+          (x)      (GHz)  (GHz)  spacing     (MHz)      (mV)     (mA)   (ns)
+========  =======  =====  =====  ==========  =========  =======  =====  ========
+tt        3.26     2.218  2.759  1.51        41.6       274      2.93   6.3
+slow      3.07     2.214  2.819  1.53        41.5       100      2.76   8.5
+cold      2.93     2.231  2.829  1.61        36.3       120      2.66   5.4
+fast      3.02     2.224  2.687  1.48        33.3       459      3.10   4.9
+========  =======  =====  =====  ==========  =========  =======  =====  ========
+
+``signoff run signoff/vco_core.toml`` ended SIGNOFF PASS with the noise
+estimate at -113.5 dBc/Hz at slow and the planted layout fault caught, and
+bank_step gave a step error of 0.70 MHz at tt and 2.46 MHz at cold (folders
+``/work/runs/vco/bank_tt`` and ``bank_cold``).
+
 The supply-noise density at 1 MHz that keeps the VCO term within 1 dB of
 its -113.5 dBc/Hz at slow makes the supply term 5.87 dB lower, -119.4 dBc/Hz.
 With the DC pushing at slow (274 MHz/V) as the pushing at 1 MHz, that is
