@@ -18,8 +18,12 @@
 * ----------------------------------------------------------------------------
 * Every node starts at 0 V (uic) and the supply ramps, so the hold switches
 * must pull vctrl to vcal on their own.
-vsup    vdd 0 pwl(0 0 {tramp} {vdd})
+vsup    vsrc 0 pwl(0 0 {tramp} {vdd})
 vss     vss 0 0
+
+* bond wire to the IP's vdd
+rwire   vsrc wire 0.5
+lwire   wire vdd 1n
 
 vref    ref_src 0 pulse(0 {vdd} {tramp + 5n} 100p 100p {tref / 2 - 100p} {tref})
 rref    ref_src ref_in 50
@@ -70,7 +74,7 @@ set num_threads=1
 * time points. 7 is its own default, and the step limit sets the accuracy.
 set xtrtol=7
 
-save ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n vdd vsup#branch
+save ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n vdd vsrc vsup#branch
 shell 'date +%s.%N > wall.txt'
 
 * make loop-accuracy: the same run with a 5 ps step limit (VCO 0.05% slow)
@@ -81,13 +85,19 @@ else
 end
 shell 'date +%s.%N >> wall.txt'
 
-* supply power over the last 20 reference cycles
+* supply power at the ideal source, wire loss included, last 20 cycles
 let t_end = time[length(time) - 1]
 let t_from = t_end - 20 * 20e-9
-let supply_power = -v(vdd) * i(vsup)
+let supply_power = -v(vsrc) * i(vsup)
 meas tran supply_avg avg supply_power from=$&t_from to=$&t_end
 let power_mw = supply_avg * 1e3
 echo "power_mw = $&power_mw"
+
+* peak-to-peak ripple on the IP's vdd, last 20 cycles
+meas tran vdd_max max v(vdd) from=$&t_from to=$&t_end
+meas tran vdd_min min v(vdd) from=$&t_from to=$&t_end
+let vdd_ripple_mv = (vdd_max - vdd_min) * 1e3
+echo "vdd_ripple_mv = $&vdd_ripple_mv"
 
 * waveforms for the Tcl measurements: t ref fb vctrl lo_p lo_n hold rst_n
 linearize ref_ck xpll.fb xpll.vctrl lo_p lo_n hold rst_n

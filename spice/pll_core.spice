@@ -40,4 +40,9 @@ xconv   half_p half_n half ib_cml vdd vss                    cml2cmos
 xdiv5a  half div_rst_in div10 vdd vss                        div5
 xdiv5b  div10 div_rst_in fb vdd vss                          div5
 
+* ----------------------------------------------------------------------------
+* Supply decoupling
+* ----------------------------------------------------------------------------
+xdecap  vdd vss                                              decap
+
 .ends pll_core

@@ -138,10 +138,109 @@ the 5 ps run again kept bit 1. After three attempts the item stays in
 the 5 ps run took 1.9 times as long and the difference is the band that a
 count of 79.7 reads, which the model covers over the count's phase.
 
-2 Design failures
+2 Supply
+--------
+
+``loop_tran`` feeds the IP's ``vdd`` from its ramped ideal source through a
+bond wire of 1 nH in series with 0.5 ohm. The ``decap`` cell inside
+``pll_core`` holds the ripple. The bench prints ``power_mw`` as the supply
+power at the ideal source, wire loss included, and ``vdd_ripple_mv`` as the
+peak-to-peak ripple on the IP's ``vdd`` over the last 20 reference cycles.
+
+2.1 Decoupling cell
+~~~~~~~~~~~~~~~~~~~
+
+The wire resonates with any plain capacitor on the die. A bare 405 pF
+peaks at 250 MHz (the first divide-by-5's rate) with a Q of about 3, and
+16 pF at 1.25 GHz with a Q of about 16. ``decap`` therefore holds a large
+MOS bank behind a damping resistor near sqrt(L/C), with a smaller bank
+straight across the supply for the GHz currents. Its devices are listed
+below.
+
+======  ============  ===================================  ========  ==========
+device  kit device    size                                 value     area (um²)
+======  ============  ===================================  ========  ==========
+M1      sg13_lv_nmos  W 100 um, L 2 um, 10 fingers, m 190   480 pF    38,000
+R1      rppd          w 50 um, l 1 um, m 5                 1.3 ohm   250
+M2      sg13_lv_nmos  W 100 um, L 1 um, 20 fingers, m 80    100 pF    8,000
+======  ============  ===================================  ========  ==========
+
+Both banks are NMOS in inversion with the gate on the supply side, at
+12.6 fF/um² (AC run of one device at tt). The area is the sum of gate and
+resistor bodies, 46,250 um², without wells, contacts or spacing. R1 in
+series with M1 was chosen for the lowest peak of the supply impedance over
+30 MHz to 5 GHz. That peak falls only as 1/sqrt(C), so a larger M1 buys
+little. M2 resonates with the wire near 500 MHz, and R1 damps that
+resonance too. The kit's PSP model gives the MOS capacitor no channel
+resistance in AC, so the fingers are kept at 1 and 2 um, where the
+channel would add about 0.05 ohm.
+
+At 50 MHz the impedance is the wire's own (0.61 ohm), because an on-chip
+capacitor would need about 10 nF to shunt it there. The ripple at the
+reference rate is therefore set by the IP's own current at that rate, not
+by the cell.
+
+2.2 Supply impedance
+~~~~~~~~~~~~~~~~~~~~
+
+The magnitude of the impedance seen by the IP, wire and ``decap`` alone
+(schematic), is listed below at every corner. It comes from an AC scratch
+deck run through ``signoff sim`` in ``/work/runs/supply/zac/out``.
+
+=============  ======  ======  ======  ======
+f (MHz)        tt      slow    cold    fast
+=============  ======  ======  ======  ======
+50             0.61    0.61    0.61    0.61
+100            0.91    0.91    0.91    0.92
+150            1.33    1.32    1.31    1.34
+200            1.67    1.68    1.66    1.66
+250            1.78    1.83    1.81    1.72
+300            1.72    1.81    1.79    1.63
+1250           0.91    0.98    0.97    0.85
+2500           0.57    0.60    0.59    0.53
+5000           0.31    0.32    0.32    0.29
+peak           1.78    1.84    1.81    1.73
+peak at (MHz)  251     266     266     237
+=============  ======  ======  ======  ======
+
+All values are in ohm. The peak moves by less than 7% over the corners.
+
+2.3 Ripple and spur
+~~~~~~~~~~~~~~~~~~~
+
+A 30-cycle slice at tt (band 6 fixed, vctrl started at 0.588 V, dividers
+restarted after 15 cycles of hold, schematic with the extracted VCO core,
+``/work/runs/supply/slice/tt``) gave 0.028 mV of 50 MHz ripple on ``vdd``
+and 0.23 mV at 50 MHz on vctrl over its last 20 cycles, while the loop was
+still settling (2501.0 MHz). At the largest pushing of the core (345 MHz/V)
+that ripple alone gives a reference spur of about -80 dBc, 20 dB inside the
+limit. The largest tones of the ripple (1.87 mV peak to peak) lie at
+250 MHz (0.16 mV) and 5 GHz (0.12 mV), where they make no reference
+sideband.
+
+``signoff sim signoff/pll.toml loop_tran --corner CORNER`` was run at the
+corners below on the packaged supply (schematic, extracted VCO core,
+10 ps step limit). Each column names its run folder under
+``/work/runs/supply``.
+
+=====================  ===========  ===========  ===========  ===========
+figure                 tt           slow         cold         fast
+=====================  ===========  ===========  ===========  ===========
+run folder             loop_tt      loop_slow    loop_cold    loop_fast
+cal_cycles             74           SLOWCAL      74           FASTCAL
+vctrl_v                0.432        SLOWVC       0.645        FASTVC
+lock_cycles            60           SLOWLOCK     57           FASTLOCK
+fout_mhz               2500.005     SLOWF        2500.003     FASTF
+spur_dbc               -80.3        SLOWSPUR     -73.8        FASTSPUR
+vdd_ripple_mv          1.85         SLOWRIP      1.33         FASTRIP
+power_mw               6.46         SLOWP        5.19         FASTP
+wall time (min)        40.0         SLOWW        41.9         FASTW
+=====================  ===========  ===========  ===========  ===========
+
+3 Design failures
 -----------------
 
-2.1 Whole-loop run past its time-out
+3.1 Whole-loop run past its time-out
     Cause: ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is
     present, and the first deck also held reltol at 1e-4 with gear, so the
     run at typical passed 60 minutes and was stopped. Fix: ``set
@@ -149,7 +248,7 @@ count of 79.7 reads, which the model covers over the count's phase.
     Over a 400 ns slice the VCO frequency moved by 0.23% against a run with
     reltol 1e-4, and the run at typical took 30 minutes.
 
-2.2 Band of the noise estimate chosen from the unbiased tank
+3.2 Band of the noise estimate chosen from the unbiased tank
     Cause: with the pair switched off its gate capacitance leaves the tank,
     which then resonates 14 to 26% above the running oscillator, so the
     band nearest 2.5 GHz by resonance was band 15, which runs near 2.2 GHz.
@@ -157,31 +256,31 @@ count of 79.7 reads, which the model covers over the count's phase.
     oscillation frequency of short transients, and Q and the loss are taken
     from that band's tank.
 
-2.3 Noise factor read from a bias-network plateau
+3.3 Noise factor read from a bias-network plateau
     Cause: the pair's short-circuit noise current has a plateau from 1 to
     10 MHz and a roll-off to its floor near 300 MHz. A fit over 1 kHz to
     100 MHz took the plateau as the white floor and gave F = 24. Fix: the fit
     uses the flicker region (up to 100 kHz) and the band from 0.4 to 1.6
     times f0, where the tank folds the white noise down.
 
-2.4 Reference-buffer edge noise counted twice
+3.4 Reference-buffer edge noise counted twice
     Cause: with both inverters of ``refbuf`` at their switching point, the
     first stage's noise reached the output through the second stage's gain
     and gave 33 mV rms, or 2.5 ps an edge. Fix: each stage's input is held
     at its own switching point, and the stage jitters add in quadrature.
 
-2.5 Integrated noise taken as a power
+3.5 Integrated noise taken as a power
     Cause: ngspice 45 reports ``onoise_total`` as an rms voltage, and the
     first budget deck took its square root. Fix: the value is used as it
     comes.
 
-2.6 d_cosim vector order
+3.6 d_cosim vector order
     Cause: d_cosim maps the first node of a vector to its most significant
     bit, so a deck that listed the logic inputs LSB first fed ``rst_n`` to
     the reference clock pin. Fix: the vectors are written MSB first, as the
     comment in ``loop_tran`` says.
 
-2.7 Loop not settled at fast
+3.7 Loop not settled at fast
     Cause: in the CI run at fast the phase error after the divider restart
     swings from -0.84 ns to +0.23 ns and back over about 200 reference
     cycles and is still 0.17 ns at the end, so the LO reads 2500.416 MHz,
@@ -196,7 +295,7 @@ count of 79.7 reads, which the model covers over the count's phase.
     new pump, with the VCO schematic, gave 2500.005 and 2499.95 MHz and
     locked in 54 and 59 cycles.
 
-2.8 Whole-loop time-out
+3.8 Whole-loop time-out
     Cause: the pump's follower adds devices, and the same hand runs took
     36.4 and 36.6 minutes with eight other simulations on the machine. The
     clean-clone ``.ci/run`` of commit e354112, on the extracted core and
@@ -205,9 +304,15 @@ count of 79.7 reads, which the model covers over the count's phase.
     bench's ``minutes`` was set to 74, 1.5 times the slowest of those
     corners, and the 10 ps step later raised it to 96 (section 1).
 
-2.9 Tight trapezoidal run stopped
+3.9 Tight trapezoidal run stopped
     Cause: the first 5 ps reference run also set reltol to 1e-4 and stopped
     at 1.485 us with "timestep too small" on the branch of the vss source,
     during the band search. The cause was not traced further. Fix: the
     reference keeps reltol 5e-4 and tightens only the step limit, which sets
     the VCO's accuracy (section 1.1).
+
+3.10 Impedance figures missing from the scratch deck
+    Cause: the first AC deck for section 2.2 named its measurements after
+    their frequency (``z_1.25e9``), and ngspice printed nothing for the
+    names holding a second dot, without an error. Fix: the measurements
+    are named by whole MHz (``z1250m``).
