@@ -227,15 +227,23 @@ corners below on the packaged supply (schematic, extracted VCO core,
 figure                 tt           slow         cold         fast
 =====================  ===========  ===========  ===========  ===========
 run folder             loop_tt      loop_slow    loop_cold    loop_fast
-cal_cycles             74           SLOWCAL      74           FASTCAL
-vctrl_v                0.432        SLOWVC       0.645        FASTVC
-lock_cycles            60           SLOWLOCK     57           FASTLOCK
-fout_mhz               2500.005     SLOWF        2500.003     FASTF
-spur_dbc               -80.3        SLOWSPUR     -73.8        FASTSPUR
-vdd_ripple_mv          1.85         SLOWRIP      1.33         FASTRIP
-power_mw               6.46         SLOWP        5.19         FASTP
-wall time (min)        40.0         SLOWW        41.9         FASTW
+cal_cycles             74           74           74           74
+vctrl_v                0.432        0.450        0.645        0.594
+lock_cycles            60           69           57           56
+fout_mhz               2500.005     2499.944     2500.003     2499.957
+spur_dbc               -80.3        -69.6        -73.8        -80.5
+vdd_ripple_mv          1.85         1.30         1.33         2.28
+power_mw               6.46         5.36         5.19         7.70
+wall time (min)        40.0         40.5         41.9         39.4
 =====================  ===========  ===========  ===========  ===========
+
+Every loop row is met at every corner on the packaged supply, and the
+worst spur is -69.6 dBc at slow. The CI run of 7660a16 on the ideal supply
+gave -78.6, -69.3, -70.8 and -82.3 dBc (tt, slow, cold, fast), but it kept
+band 6 at tt where this run kept band 5, so the two sets compare only
+loosely. A reference run of the same deck at slow with the wire shorted
+(``/work/runs/supply/ideal/slow``) was started to separate the supply path
+and had not finished when these notes were written.
 
 3 Design failures
 -----------------
