@@ -242,8 +242,13 @@ worst spur is -69.6 dBc at slow. The CI run of 7660a16 on the ideal supply
 gave -78.6, -69.3, -70.8 and -82.3 dBc (tt, slow, cold, fast), but it kept
 band 6 at tt where this run kept band 5, so the two sets compare only
 loosely. A reference run of the same deck at slow with the wire shorted
-(``/work/runs/supply/ideal/slow``) was started to separate the supply path
-and had not finished when these notes were written.
+(``/work/runs/supply/ideal/slow``, schematic, extracted VCO core) gave
+-69.3 dBc, so the slow spur is the control path's and the packaged supply
+adds nothing measurable to it. That run kept a different band (vctrl
+0.594 V, lock in 47 cycles, 2500.020 MHz, 5.37 mW, 36.3 minutes), so the
+0.6% lower supply at the IP and its ripple move the band search's count
+enough to change its choice at slow. Both bands lie inside the search's
+window. Only slow was run on the ideal supply.
 
 3 Design failures
 -----------------
