@@ -245,10 +245,10 @@ loosely. A reference run of the same deck at slow with the wire shorted
 (``/work/runs/supply/ideal/slow``, schematic, extracted VCO core) gave
 -69.3 dBc, so the slow spur is the control path's and the packaged supply
 adds nothing measurable to it. That run kept a different band (vctrl
-0.594 V, lock in 47 cycles, 2500.020 MHz, 5.37 mW, 36.3 minutes), so the
-0.6% lower supply at the IP and its ripple move the band search's count
-enough to change its choice at slow. Both bands lie inside the search's
-window. Only slow was run on the ideal supply.
+0.594 V, lock in 47 cycles, 2500.020 MHz, 5.37 mW, 36.3 minutes). The
+wire lowers the IP's supply by about 2.7 mV and adds its ripple, but the
+cause of the other choice was not traced. Both bands lie inside the
+search's window. Only slow was run on the ideal supply.
 
 3 Design failures
 -----------------
