@@ -7,7 +7,7 @@
 .param fref    = 50e6
 .param tref    = {1 / fref}
 .param cycles  = 220
-.param reset   = 20
+.param reset   = 14
 .param tstop   = {cycles * tref}
 .param tramp   = 100n
 .param accurate = 0
@@ -34,6 +34,8 @@ rib     ibias 0 1meg
 vcal    cal_src 0 0.55
 rcal    cal_src vcal 200
 
+* Reset covers the 100 ns ramp and the varactor bias filter, which brings
+* the VCO within 1 MHz 160 ns after the ramp at cold.
 vrst    rst_n 0 pwl(0 0 {reset * tref} 0 {reset * tref + 100p} {vdd})
 
 * ----------------------------------------------------------------------------

@@ -658,6 +658,22 @@ The first vco_push compared its loop variable with words (``if $case =
 nominal``), which ngspice reads as vector names, so every run took the
 nominal branch. The cases are numbered now.
 
+8.21 Start-up pull-down sensed at the tail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third attempt kept 40 pF from the tail gate to vdd and added a start-up
+PMOS (2/0.13 um) from the gate to vss with its gate on ``tail``, meant to
+conduct while the tail is off and to turn off once the tail node rises.
+Hand runs at cold on the extracted netlist of 67b2a3d, with both parts as
+top-level elements on ``ibc`` and ``xcore.tail`` (scratch runs outside
+the repository), gave -140 MHz/V at 50 MHz with the
+tone and no oscillation by 700 ns after a 100 ns ramp. While the tail is off
+its node floats near vdd, so the pull-down never turns on, and the gate
+still fell at the 20 uA of the bias alone (1.02 V at 100 ns, 0.68 V at
+690 ns). The pushing row therefore stays open with the figures of section
+6.1, and a tail with a lower output conductance and a start-up path that
+does not depend on the tail node are left for a later step.
+
 9 Open items
 ------------
 
