@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # push.tcl  --  supply pushing from the FM of a supply tone
 # ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] leeson.tcl]
+
 namespace eval push {
     variable least_cycles 2.0
     variable period_spread 0.2
@@ -71,56 +73,8 @@ proc push::tone_fit {times freqs tone t0} {
         lappend sines [expr {sin($omega * ($t - $t0))}]
         lappend cosines [expr {cos($omega * ($t - $t0))}]
     }
-    lassign [push::least_squares [list $ones $ramp $sines $cosines] $freqs] mean slope a b
+    lassign [leeson::least_squares [list $ones $ramp $sines $cosines] $freqs] mean slope a b
     return [dict create mean $mean slope [expr {$slope / $span}] in_phase $a quadrature $b]
-}
-
-# Least squares by modified Gram-Schmidt, with the columns as lists
-proc push::least_squares {columns target} {
-    set count [llength $columns]
-    set q {}
-    set r [lrepeat $count [lrepeat $count 0.0]]
-    for {set j 0} {$j < $count} {incr j} {
-        set v [lindex $columns $j]
-        for {set i 0} {$i < $j} {incr i} {
-            set dot 0.0
-            foreach x [lindex $q $i] y $v {
-                set dot [expr {$dot + $x * $y}]
-            }
-            lset r $i $j $dot
-            set next {}
-            foreach x [lindex $q $i] y $v {
-                lappend next [expr {$y - $dot * $x}]
-            }
-            set v $next
-        }
-        set norm 0.0
-        foreach x $v {
-            set norm [expr {$norm + $x * $x}]
-        }
-        set norm [expr {sqrt($norm)}]
-        if {$norm < 1e-9} {
-            error "push: the fit columns are not independent"
-        }
-        lset r $j $j $norm
-        set unit {}
-        foreach x $v {
-            lappend unit [expr {$x / $norm}]
-        }
-        lappend q $unit
-    }
-    set solution [lrepeat $count 0.0]
-    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
-        set sum 0.0
-        foreach x [lindex $q $i] y $target {
-            set sum [expr {$sum + $x * $y}]
-        }
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            set sum [expr {$sum - [lindex $r $i $j] * [lindex $solution $j]}]
-        }
-        lset solution $i [expr {$sum / [lindex $r $i $i]}]
-    }
-    return $solution
 }
 
 # ----------------------------------------------------------------------------
