@@ -45,7 +45,7 @@ reach the analog blocks through ``sg13g2_buf_2`` cells.
 ==========  =========  ============================================================
 port        direction  description
 ==========  =========  ============================================================
-vdd, vss    supply     1.08 to 1.32 V, one supply
+vdd, vss    supply     1.08 to 1.32 V, one supply, decoupled inside by ``decap``
 ref_in      input      50 MHz CMOS reference
 ibias       input      20 uA bias current into the IP
 vcal        input      0.55 V calibration reference, 200 ohm source at most
@@ -64,6 +64,8 @@ div_rst     input      holds both divide-by-5 stages in reset
 Every figure of this datasheet is taken at one of the four corners below,
 where the specification names them. The benches drive ``ref_in`` from
 50 ohm with 100 ps edges and ``ibias`` from 20 uA in parallel with 1 Mohm.
+The whole-loop bench feeds ``vdd`` through a bond wire of 1 nH in series
+with 0.5 ohm, and the block benches feed it from an ideal source.
 
 =======  ===========  ======  =====  ========
 corner   transistors  vdd     temp   passives
@@ -153,7 +155,7 @@ reference cycle    signal              event
 =================  ==================  =========================================
 
 The lock figures are listed below. The transistor runs start from 0 V on a
-supply ramp and hold reset for 20 reference cycles. The model runs 768
+supply ramp and hold reset for 14 reference cycles. The model runs 768
 cases at each corner: 16 VCO phases at the divider release times 16 phases
 of the count window against ``div10``, on the measured band table and on two
 tables moved so that the chosen band sits at each end of its allowed range.
@@ -212,25 +214,52 @@ above it at 100 kHz. It does not test the flicker term (noise check
 notes). The curves
 are plotted in ``doc/noise_budget.png``.
 
-7 Supply pushing
-----------------
+7 Supply
+--------
 
-``vco_push`` moves the supply by 10 mV either way with vctrl at 0.55 V in
-band 6, on the extracted core. These are hand runs of ``signoff sim
-signoff/pll.toml vco_push --corner X`` on the circuits of commit d934198,
-whose VCO is that of this datasheet. Their figures are listed below.
+7.1 Packaged supply
+~~~~~~~~~~~~~~~~~~~
 
-=======  ================  ==========
-corner   pushing (MHz/V)   f (MHz)
-=======  ================  ==========
-tt       -153              2485.6
-slow     -272              2515.0
-cold     -345              2535.2
-fast     -153.5            2458.1
-=======  ================  ==========
+The whole-loop bench feeds ``vdd`` through 1 nH in series with 0.5 ohm.
+The ``decap`` cell holds 480 pF of NMOS capacitance behind 1.3 ohm of rppd,
+which damps the wire's resonance to a Q of about 0.8, beside 100 pF
+undamped. The supply impedance that the IP sees peaks at 1.73 to 1.84 ohm
+near 250 MHz, against 5.2 ohm for a bare 405 pF, and is 0.61 ohm at the
+reference rate, where it is the wire's own (AC runs of the wire and the
+cell at the four corners, integration notes, section 2). The ripple and
+spur on the packaged supply, from the CI run of section 11, are listed
+below.
 
-The varactor bias ladder runs from vdd and is not filtered. The pushing at
-cold is larger than the ladder explains (VCO notes).
+SUPPLY_TABLE
+
+7.2 Supply pushing
+~~~~~~~~~~~~~~~~~~
+
+``vco_push`` runs band 6 with vctrl at 0.55 V on the extracted core. DC
+pushing moves vdd by 10 mV either way. The core's share is taken with the
+four varactor bias nodes held at their operating points, and the ladder's
+share is the rest. Pushing at 50 MHz is the in-phase part of the FM that a
+10 mV, 50 MHz tone on vdd makes, read from the VCO's period-by-period
+frequency. The figures of the CI run of section 11 are listed below.
+
+=======  ========  ========  ========  ============  ==============
+corner   DC        ladder    core      50 MHz        core at 50 MHz
+         (MHz/V)   (MHz/V)   (MHz/V)   (MHz/V)       (MHz/V)
+=======  ========  ========  ========  ============  ==============
+tt       -150      -132      -18       -176.2        -182.4
+slow     -274      -184.5    -89.5     -177.6        -187.1
+cold     -342.5    -196.5    -146      -295.3        -304.5
+fast     -157.5    -103      -54.5     -229.7        -232.8
+=======  ========  ========  ========  ============  ==============
+
+The ladder and the top varactor section's bias are filtered by RC sections
+of 10 to 14 ns that keep vdd as their DC reference, so the ladder passes
+less than 10 MHz/V at 50 MHz. The core's own part is larger at 50 MHz than
+at DC, because the tail's gate lags vdd above the bias diode's bandwidth,
+and the row of -50 to 50 MHz/V at 50 MHz is not met (section 10). To keep
+the VCO term within 1 dB of its -113.5 dBc/Hz at 1 MHz at the slow corner,
+the supply noise must stay under 5.5 nV/√Hz at 1 MHz, taken with the DC
+pushing of 274 MHz/V because pushing at 1 MHz was not measured.
 
 8 Area
 ------
@@ -238,13 +267,15 @@ cold is larger than the ladder explains (VCO notes).
 Only the VCO core and the calibration logic are drawn. Their sizes are
 listed below, the core's from the GDS that ``make layout`` writes and the
 logic's from the die area of the flow's configuration. The other blocks are
-schematics.
+schematics. The decoupling cell is not drawn yet, so its entry is the sum of
+its MOS gate and resistor bodies, without wells, contacts or spacing.
 
 ==============  ========================  ====================================
 block           size                      source
 ==============  ========================  ====================================
 vco_core        226 x 394 um, 88,900 um²  Magic script ``layout/vco_core.tcl``
 cal_ctrl        150 x 150 um die          ORFS flow ``flow/run.tcl``
+decap           46,250 um² of bodies      schematic ``cells/decap.sch``
 ==============  ========================  ====================================
 
 The layout of the VCO core is shown in ``doc/vco_core_layout.png``.
@@ -268,9 +299,9 @@ doc/vco_core_layout.png    layout-png       the drawn VCO core
 10 Open items
 -------------
 
-The items below stand in ``signoff/pending``, which CI prints. The two
-rows are run and printed by every CI run. The last two items are the
-project's own and come from runs outside CI.
+The items below stand in ``signoff/pending``, which CI prints. The three
+rows are run and printed by every CI run. The other items are the
+project's own.
 
 ==========================  ==============================================================
 item                        state
@@ -282,6 +313,14 @@ loop_accuracy               the 10 ps and 5 ps whole-loop runs at tt agree on fr
                             cycles (integration notes)
 crossing_vco_noise          at ff, 1.32 V, -40 C with wcs passives the noise estimate
                             refuses the tank read, 5.2% above the oscillation
+vco_push_50m                -176 to -295 MHz/V at 50 MHz against -50 to 50, after three
+                            attempts (VCO notes, sections 8.17, 8.18 and 8.21)
+model_bench_time            the model bench takes 5.2 minutes at fast against the
+                            4-minute aim, because five bands are swept there
+noise_check_flicker         the noise check does not test the flicker term of the VCO
+                            estimate yet (design review DR-31)
+relock_preset               the fast relock and the lock detector are not built yet
+                            (design review DR-37)
 ==========================  ==============================================================
 
 Both mismatch rows come from a zero-error charge whose spread over the
