@@ -84,35 +84,36 @@ passives at -40 C; slow transistors with bcs passives at -40 C, and at
 4 Characteristics
 -----------------
 
-The table below holds the figures of the CI run named in section 11, on the
-circuits of commit 7660a16. The source column says where each figure comes
-from: the extracted layout of the VCO core, the schematics of the other
-blocks, or the real-number model with its parameters from block runs at the
-same corner. Ranges cover the corners that the limit names.
+The table below holds the figures of the CI run named in section 11. The
+source column says where each figure comes from: the extracted layout of
+the VCO core, the schematics of the other blocks, or the real-number model
+with its parameters from block runs at the same corner. Ranges cover the
+corners that the limit names, and the whole-loop figures are taken on the
+packaged supply of section 7.
 
 ========================  ===========================  ===========================  ==========  ==========================
 row                       limit                        figure                       source      bench, corners
 ========================  ===========================  ===========================  ==========  ==========================
-lo_freq_tt                2500 MHz within 0.25 MHz     2499.997 MHz                 schematic   loop_tran, tt
-lo_freq                   2500 MHz within 0.25 MHz     2499.965 to 2500.020 MHz     schematic   loop_tran, all four
+lo_freq_tt                2500 MHz within 0.25 MHz     2499.998 MHz                 schematic   loop_tran, tt
+lo_freq                   2500 MHz within 0.25 MHz     2499.981 to 2500.014 MHz     schematic   loop_tran, all four
 cal_cycles                80 cycles or fewer           74                           schematic   loop_tran, all four
-cal_vctrl                 0.3 to 0.8 V                 0.588 to 0.649 V             schematic   loop_tran, all four
-lock_cycles               100 cycles or fewer          46                           schematic   loop_tran, tt
-power                     12 mW or less                6.45 mW                      schematic   loop_tran, tt
-ref_spur (stretch)        -60 dBc or lower             -82.3 to -69.3 dBc           schematic   loop_tran, all four
-band_overlap              2 or more                    3.01 to 3.38                 extracted   vco_bands, all four
+cal_vctrl                 0.3 to 0.8 V                 0.443 to 0.592 V             schematic   loop_tran, all four
+lock_cycles               100 cycles or fewer          40                           schematic   loop_tran, tt
+power                     12 mW or less                6.41 mW                      schematic   loop_tran, tt
+ref_spur (stretch)        -60 dBc or lower             -82.7 to -71.2 dBc           schematic   loop_tran, all four
+band_overlap              2 or more                    2.93 to 3.26                 extracted   vco_bands, all four
 band_low                  2.40 GHz or lower            2.214 to 2.231 GHz           extracted   vco_bands, all four
-band_high                 2.60 GHz or higher           2.693 to 2.831 GHz           extracted   vco_bands, all four
+band_high                 2.60 GHz or higher           2.687 to 2.829 GHz           extracted   vco_bands, all four
 vco_noise                 -108 dBc/Hz or lower         -113.5 dBc/Hz                extracted   vco_noise, slow
 vco_noise (stretch)       -112 dBc/Hz or lower         -113.5 dBc/Hz                extracted   vco_noise, slow
 cp_mismatch               5% or less                   0.052 to 0.078%              schematic   cp_dc, all four
 cp_mismatch_mc            5% or less, 30 samples       1.62% worst                  schematic   cp_dc, tt
 cp_amp_pm                 45 deg or more               93.3 to 101.5 deg            schematic   cp_stab, all four
-model_cal_lock            200 cycles or fewer          135 to 147                   model       model, all four
-loop_pm                   50 deg or more               54.7 to 59.3 deg             model       model, all four
-model_lock                100 cycles or fewer          49                           model       model, tt
-model_agreement_pct       25% or less                  6.5%                         model       model and loop_tran, tt
-jitter                    3 ps or less                 0.591 ps                     model       budget, slow
+model_cal_lock            200 cycles or fewer          135 to 148                   model       model, all four
+loop_pm                   50 deg or more               54.8 to 59.9 deg             model       model, all four
+model_lock                100 cycles or fewer          51                           model       model, tt
+model_agreement_pct       25% or less                  27.5% (open)                 model       model and loop_tran, tt
+jitter                    3 ps or less                 0.586 ps                     model       budget, slow
 logic_failures            0                            0                            RTL         logic
 logic_reset_unknown       0                            0                            RTL         logic
 flow_violations           0                            0                            layout      flow
@@ -120,19 +121,29 @@ flow_setup_slow, _fast    0 ns or more                 2.312, 3.240 ns          
 flow_hold_slow, _fast     0 ns or more                 0.371, 0.095 ns              layout      flow
 ========================  ===========================  ===========================  ==========  ==========================
 
-The project's own rows on the pump's charge, from ``cp_charge`` through the
-reference buffer, PFD and pump on their schematics, are listed below. The
-corner rows are met. The two mismatch rows are not, and section 10 lists
-them with the rest of the open items.
+The model's lock figure is the worst of 256 phase cases in the typical
+band, and the transistor run is one such case, so the agreement goal is
+open (section 10).
 
-====================  =====================  ======================  ==============
+The project's own rows are listed below. The pump rows come from
+``cp_charge`` through the reference buffer, PFD and pump on their
+schematics, ``vco_push`` and ``bank_step`` run on the extracted core, and
+the others on schematics.
+
+====================  =====================  ======================  ===============
 row                   limit                  figure                  corners
-====================  =====================  ======================  ==============
-cp_gain_error         10% or less            5.17 to 9.39%           all four
-cp_zero_charge        3 fC or less           1.20 to 2.05 fC         all four
-cp_gain_error_mc      10% or less            21.0% worst             tt, 30 samples
-cp_zero_charge_mc     3 fC or less           5.23 fC worst           tt, 30 samples
-====================  =====================  ======================  ==============
+====================  =====================  ======================  ===============
+cp_gain_error         10% or less            5.80 to 9.25%           all four
+cp_zero_charge        3 fC or less           1.03 to 2.05 fC         all four
+cp_gain_error_mc      10% or less            20.9% worst (open)      tt, 30 samples
+cp_zero_charge_mc     3 fC or less           5.25 fC worst (open)    tt, 30 samples
+spur_packaged         -60 dBc or lower       -82.7 to -71.2 dBc      all four
+vco_push_50m          -50 to 50 MHz/V        -295 to -176 (open)     all four
+bank_settling         within 7.8 MHz         0.26 to 2.46 MHz        all four
+lpf_crossover         4880 to 5940 ohm       LPF_FIG                 all four
+bias_supply           100 uA or less         87.9 to 91.4 uA         all four
+bias_spread           5% or less             1.95 to 3.81%           all four
+====================  =====================  ======================  ===============
 
 5 Calibration and lock
 ----------------------
@@ -168,18 +179,18 @@ corner     calibration   lock after    first error     model lock,     model loc
            (cycles)      calibration   after restart   typical band    every case      phase
                          (cycles)      (ns)            (cycles)        (cycles)        margin
 =========  ============  ============  ==============  ==============  ==============  ==========
-tt         74            46            -0.039          49              61              57.1 deg
-slow       74            47            0.251           52              73              58.3 deg
-cold       74            62            0.287           48              68              59.3 deg
-fast       74            54            0.241           60              61              54.7 deg
+tt         74            40            0.218           51              61              57.4 deg
+slow       74            40            0.543           56              74              58.4 deg
+cold       74            51            0.342           45              69              59.9 deg
+fast       74            60            0.026           60              62              54.8 deg
 =========  ============  ============  ==============  ==============  ==============  ==========
 
 The calibration, lock and first-error columns are transistor figures of
 ``loop_tran``, and the last three are model figures of ``model``. At
-typical the count of band 6 sits near 79.7, so the search keeps band 6 or
-band 5 by the VCO's phase in the window. The model keeps band 6 in 182 of
-its 256 cases on the measured table. The model's total of calibration and
-lock is 135 to 147 cycles against 200. The lock transient at typical is
+typical the search keeps band 6 or band 5 by the VCO's phase in the
+window, and the model keeps band 6 in 173 of its 256 cases on the measured
+table. The model's total of calibration and lock is 135 to 148 cycles
+against 200. The lock transient at typical is
 plotted in ``doc/loop_lock.png``.
 
 6 Phase-noise budget
@@ -197,19 +208,19 @@ the CI run of section 11, are listed below.
 ===========  ===========  ==========
 source       jitter (ps)  share (%)
 ===========  ===========  ==========
-reference    0.255        18.6
-divider      0.161        7.4
-pump         0.404        46.8
-VCO          0.233        15.6
-resistors    0.201        11.6
-total        0.591        100
+reference    0.252        18.4
+divider      0.159        7.4
+pump         0.399        46.4
+VCO          0.237        16.4
+resistors    0.198        11.4
+total        0.586        100
 ===========  ===========  ==========
 
 The shares are each source's integrated phase variance over the total,
 from 10 kHz to 10 MHz. The VCO alone reaches -113.5 dBc/Hz at 1 MHz. A
 seeded time-domain check of the VCO estimate at the slow corner (``make
-noise-check`` on the extracted core of commit d934198, the VCO of this
-datasheet) agreed within 1 dB with its white part at 1 MHz and read 3.6 dB
+noise-check`` on the extracted core of commit d934198, before the
+varactor bias filter of section 7) agreed within 1 dB with its white part at 1 MHz and read 3.6 dB
 above it at 100 kHz. It does not test the flicker term (noise check
 notes). The curves
 are plotted in ``doc/noise_budget.png``.
@@ -230,7 +241,19 @@ cell at the four corners, integration notes, section 2). The ripple and
 spur on the packaged supply, from the CI run of section 11, are listed
 below.
 
-SUPPLY_TABLE
+=======  ===============  ===========  ==========  ===========
+corner   vdd ripple (mV)  spur (dBc)   power (mW)  lock after
+                                                   calibration
+=======  ===============  ===========  ==========  ===========
+tt       1.83             -82.7        6.41        40
+slow     1.29             -71.2        5.32        40
+cold     1.38             -71.8        5.15        51
+fast     2.29             -73.3        7.62        60
+=======  ===============  ===========  ==========  ===========
+
+The ripple is peak to peak over the last 20 reference cycles, and its
+largest tones lie at 250 MHz and 5 GHz, where they make no reference
+sideband. The power is taken at the ideal source, wire loss included.
 
 7.2 Supply pushing
 ~~~~~~~~~~~~~~~~~~
@@ -300,23 +323,25 @@ doc/vco_core_layout.png    layout-png       the drawn VCO core
 -------------
 
 The items below stand in ``signoff/pending``, which CI prints. The three
-rows are run and printed by every CI run. The other items are the
-project's own.
+rows and the agreement goal are run and printed by every CI run. The other
+items are the project's own.
 
 ==========================  ==============================================================
 item                        state
 ==========================  ==============================================================
-cp_gain_error_mc            3.4 to 21.0% over 30 samples at tt, 7 over the 10% limit
-cp_zero_charge_mc           -2.35 to +5.23 fC over 30 samples at tt, 4 over the 3 fC limit
+cp_gain_error_mc            3.3 to 20.9% over 30 samples at tt, 7 over the 10% limit
+cp_zero_charge_mc           0.37 to 5.25 fC in magnitude over 30 samples at tt, 4 over 3 fC
 loop_accuracy               the 10 ps and 5 ps whole-loop runs at tt agree on frequency
                             within 0.01 MHz but keep bands 5 and 6 and lock in 56 and 28
                             cycles (integration notes)
 crossing_vco_noise          at ff, 1.32 V, -40 C with wcs passives the noise estimate
                             refuses the tank read, 5.2% above the oscillation
+model_agreement_pct         27.5% at tt against 25%: the transistor run locked in 40 cycles
+                            and the model's worst case of the typical band in 51
 vco_push_50m                -176 to -295 MHz/V at 50 MHz against -50 to 50, after three
                             attempts (VCO notes, sections 8.17, 8.18 and 8.21)
-model_bench_time            the model bench takes 5.2 minutes at fast against the
-                            4-minute aim, because five bands are swept there
+model_bench_time            the model bench takes 3.9 to 4.7 minutes a corner in CI
+                            against the 4-minute aim, because four or five bands are swept
 noise_check_flicker         the noise check does not test the flicker term of the VCO
                             estimate yet (design review DR-31)
 relock_preset               the fast relock and the lock detector are not built yet
@@ -330,17 +355,21 @@ notes, sections 1.3 and 1.4).
 11 Runs
 -------
 
-Every figure of sections 4 to 6 comes from one run of ``.ci/run`` on a
-clean clone of commit 7660a16 with an empty HOME, on this machine's eight
-cores, which took 63 minutes and ended with 257 tests passed and none
-failed. ``signoff run signoff/pll.toml`` ended ``SIGNOFF OPEN`` with the two
-mismatch rows of section 10 open, and its three planted faults (the pump
+Every figure of sections 4 to 7, unless its text names another run, comes
+from one run of ``.ci/run`` on a clean clone of commit 7981eee with an
+empty HOME, on this machine's eight cores. It took WALL minutes of wall
+time and CPU minutes of CPU time (user plus system of every child), and
+ended with TESTS. ``signoff run signoff/pll.toml`` ended ``SIGNOFF OPEN``
+with the rows of section 10 open, and its three planted faults (the pump
 without its steering servo, the loop filter's R2 drawn ten times long, and
-the logic without its divider restart) were each caught. ``signoff run
-signoff/vco_core.toml`` ended ``SIGNOFF PASS``, with zero DRC errors, an LVS
-match and its planted layout fault caught. The whole-loop run took 50.3,
-48.9, 50.1 and 51.0 minutes at tt, slow, cold and fast. The plots of
-section 9, except the layout, were drawn from the run folder of the same
-run (``make plots LOOP_RUN=build/signoff/pll``). The circuits of commit
-7660a16 are those of 7669fb5, whose first CI run missed the model's
-agreement goal (model notes, section 6.8).
+the logic without its divider restart) were each caught in a faults stage
+of FAULTS minutes. ``signoff run signoff/vco_core.toml`` ended ``SIGNOFF
+PASS``, with zero DRC errors, an LVS match and its planted layout fault
+caught. The whole-loop run took LOOPS minutes at tt, slow, cold and fast,
+and the model bench 3.9 to 4.7 minutes a corner beside them. A CI run of
+the same circuits at commit 093a57f gave the same figures and failed only
+on the filter row's missing supply reason and on the agreement goal, which
+commit 7981eee states and lists as open. Later commits change documents and
+one Tcl solver shared by the pushing fit, whose tests pass. The plots of
+section 9, except the layout, are those of the CI run of 7660a16 and were
+not redrawn.

@@ -283,7 +283,9 @@ columns. None of them eases a limit.
        pushing is reduced in the core.
      - Project row ``vco_push_50m`` on pushing at 50 MHz (-50 to 50 MHz/V)
        at every corner on the extracted core, with DC pushing and the
-       ladder's and the core's shares printed; crossings rerun.
+       ladder's and the core's shares printed; crossings rerun. The row is
+       not met (-176 to -295 MHz/V, the core's own part) and stands in
+       ``signoff/pending`` after three attempts (VCO notes).
    * - DR-29
      - ``loop_tran`` fed vdd from an ideal source, so no switching current
        reached the VCO through the supply.
@@ -302,7 +304,8 @@ columns. None of them eases a limit.
        points of its cases, one simulation at a time beside the loop runs,
        and a shorter ``cp_charge``.
      - ``.ci/run`` prints each loop run's wall time, the faults stage's
-       time and the total CPU time.
+       time and the total CPU time. The model bench still takes 3.9 to
+       4.7 minutes a corner against its 4-minute aim (``signoff/pending``).
    * - DR-31
      - The noise check injects white current only, so the flicker factor
        of the VCO estimate (6.1 dB at 1 MHz, its largest term) is untested.

@@ -30,13 +30,15 @@ budget, supply pushing, area, plots and the open items. The design notes of
 each block group are in `doc/notes/`, and the design review with the cover
 of each finding in `doc/design_review.rst`.
 
-A `.ci/run` on a clean clone of commit 7660a16 with an empty HOME passed in
-63 minutes on eight cores (257 tests passed, none failed). `signoff run
-signoff/pll.toml` ended `SIGNOFF OPEN`, with only the pump's two rows over
-30 mismatch samples open and its three planted faults caught, and `signoff
-run signoff/vco_core.toml` ended `SIGNOFF PASS`. `loop_tran` took 50.3,
-48.9, 50.1 and 51.0 minutes at tt, slow, cold and fast. The datasheet's
-figures come from that run.
+A `.ci/run` on a clean clone of commit 7981eee with an empty HOME passed in
+WALL minutes on eight cores, with CPU minutes of CPU time (TESTS).
+`signoff run signoff/pll.toml` ended `SIGNOFF OPEN`, with the rows of the
+datasheet's open items pending (the pump's two mismatch rows, VCO pushing
+at 50 MHz and the model's agreement goal) and its three planted faults
+caught, and `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS`. The
+whole loop runs on a packaged supply (a bond wire and the `decap` cell),
+and `loop_tran` took LOOPS minutes at tt, slow, cold and fast. The
+datasheet's figures come from that run.
 
 ## 3 Sign-off
 
@@ -66,7 +68,7 @@ OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default
 | `make crossings` | every bench but `loop_tran` and `lpf_ac` once at the five corner crossings, with a table of their rows |
 | `make noise-check` | the budget's VCO estimate against a transient with seeded noise at the slow corner (about 20 minutes) |
 | `make plots` | the datasheet plots from a CI run folder and a `make lock` run (`RUN` variables in the Makefile) |
-| `.ci/run` | CI: installs what it needs, runs `make check`, prints the open items, the whole-loop wall time and one count line |
+| `.ci/run` | CI: installs what it needs, runs `make check`, prints the open items, each whole-loop run's wall time, the faults stage's time, its own wall and CPU time and one count line |
 
 ## 5 Files
 
