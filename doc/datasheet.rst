@@ -140,7 +140,7 @@ cp_zero_charge_mc     3 fC or less           5.25 fC worst (open)    tt, 30 samp
 spur_packaged         -60 dBc or lower       -82.7 to -71.2 dBc      all four
 vco_push_50m          -50 to 50 MHz/V        -295 to -176 (open)     all four
 bank_settling         within 7.8 MHz         0.26 to 2.46 MHz        all four
-lpf_crossover         4880 to 5940 ohm       LPF_FIG                 all four
+lpf_crossover         4880 to 5940 ohm       4905 to 5891 ohm        all four
 bias_supply           100 uA or less         87.9 to 91.4 uA         all four
 bias_spread           5% or less             1.95 to 3.81%           all four
 ====================  =====================  ======================  ===============
@@ -340,7 +340,7 @@ model_agreement_pct         27.5% at tt against 25%: the transistor run locked i
                             and the model's worst case of the typical band in 51
 vco_push_50m                -176 to -295 MHz/V at 50 MHz against -50 to 50, after three
                             attempts (VCO notes, sections 8.17, 8.18 and 8.21)
-model_bench_time            the model bench takes 3.9 to 4.7 minutes a corner in CI
+model_bench_time            the model bench takes 3.9 to 5.3 minutes a corner in CI
                             against the 4-minute aim, because four or five bands are swept
 noise_check_flicker         the noise check does not test the flicker term of the VCO
                             estimate yet (design review DR-31)
@@ -357,16 +357,17 @@ notes, sections 1.3 and 1.4).
 
 Every figure of sections 4 to 7, unless its text names another run, comes
 from one run of ``.ci/run`` on a clean clone of commit 7981eee with an
-empty HOME, on this machine's eight cores. It took WALL minutes of wall
-time and CPU minutes of CPU time (user plus system of every child), and
-ended with TESTS. ``signoff run signoff/pll.toml`` ended ``SIGNOFF OPEN``
+empty HOME, on this machine's eight cores. It took 55 minutes of wall
+time and 291.9 minutes of CPU time (user plus system of every child), and
+ended with 280 tests passed and none failed. ``signoff run signoff/pll.toml`` ended ``SIGNOFF OPEN``
 with the rows of section 10 open, and its three planted faults (the pump
 without its steering servo, the loop filter's R2 drawn ten times long, and
 the logic without its divider restart) were each caught in a faults stage
-of FAULTS minutes. ``signoff run signoff/vco_core.toml`` ended ``SIGNOFF
+of 9.7 minutes. ``signoff run signoff/vco_core.toml`` ended ``SIGNOFF
 PASS``, with zero DRC errors, an LVS match and its planted layout fault
-caught. The whole-loop run took LOOPS minutes at tt, slow, cold and fast,
-and the model bench 3.9 to 4.7 minutes a corner beside them. A CI run of
+caught. The whole-loop run took 42.4, 41.7, 42.5 and 43.9 minutes at tt, slow, cold and fast,
+and the model bench 4.1 to 5.3 minutes a corner beside them, while ``make
+crossings`` shared the machine (3.9 to 4.7 minutes in the run of 093a57f). A CI run of
 the same circuits at commit 093a57f gave the same figures and failed only
 on the filter row's missing supply reason and on the agreement goal, which
 commit 7981eee states and lists as open. Later commits change documents and

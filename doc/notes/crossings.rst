@@ -126,3 +126,25 @@ keys.
   (12.59%), as at the fast corner. With the make-before-break drivers of
   attempt 5 it is met at every crossing, at 9.23% or less (pump notes,
   section 1.4).
+
+4 Varactor bias filter
+----------------------
+
+``tclsh benches/crossings.tcl vco_bands vco_push`` was run again on the
+core with the filtered varactor bias (commit 7981eee, extracted core),
+beside a CI run. Every band row is met at every crossing, and the pushing
+row at 50 MHz is missed at every crossing, as at the four corners. The
+table is listed below.
+
+==============  ======  ==========  ======  ===========  ===========  ===========
+row             unit    ff_low_hot  ff_hot  ff_wcs_cold  ss_bcs_cold  ss_high_hot
+==============  ======  ==========  ======  ===========  ===========  ===========
+band_overlap    x       3.779       3.059   2.681        3.33         2.625
+band_low        GHz     2.246       2.221   2.123        2.336        2.182
+band_high       GHz     2.758       2.692   2.633        2.88         2.751
+band_tune_down  x       1.766       1.457   1.337        1.8          1.287
+band_tune_up    MHz     45.48       33.05   31.72        38.39        34.33
+vco_push_50m    MHz/V   -131.8      -141.4  -215.2       -302.2       -189.2
+==============  ======  ==========  ======  ===========  ===========  ===========
+
+``band_tune_up`` at ff_wcs_cold keeps 0.47 MHz over its 31.25 MHz limit.

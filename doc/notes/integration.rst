@@ -202,6 +202,32 @@ benches at every corner. The filter fault therefore costs one model run of
 about 3.2 minutes at each corner, beside the pump fault's four
 ``cp_charge`` runs.
 
+1.4 CI run time
+~~~~~~~~~~~~~~~
+
+Two clean-clone runs of ``.ci/run`` with an empty HOME on eight cores gave
+the times below. The loop runs hold reset for 14 cycles instead of 20, run
+on the packaged supply of section 2, and no longer share their cores with
+three model simulations a corner. The second run shared the machine from
+its 12th minute to its end with ``make crossings`` (three simulations at
+once).
+
+==========================  ==============  ==============
+figure                      093a57f         7981eee
+==========================  ==============  ==============
+wall time (min)             47              55
+CPU time (min)              272.2           291.9
+loop_tran tt, slow (min)    36.4, 35.5      42.4, 41.7
+loop_tran cold, fast (min)  36.5, 37.5      42.5, 43.9
+faults stage (min)          8.5             9.7
+model bench (min)           3.9 to 4.7      4.1 to 5.3
+==========================  ==============  ==============
+
+The loop runs set CI's length, and the faults stage follows them. The 272
+CPU minutes of the first run would take about 2.3 hours on two cores,
+against CI's limit of 120 minutes, so the two-core case still waits for
+fewer devices in the dividers and PFD (section 1.2).
+
 2 Supply
 --------
 

@@ -31,13 +31,14 @@ each block group are in `doc/notes/`, and the design review with the cover
 of each finding in `doc/design_review.rst`.
 
 A `.ci/run` on a clean clone of commit 7981eee with an empty HOME passed in
-WALL minutes on eight cores, with CPU minutes of CPU time (TESTS).
+55 minutes on eight cores, with 291.9 minutes of CPU time (280 tests
+passed, none failed), while `make crossings` shared the machine.
 `signoff run signoff/pll.toml` ended `SIGNOFF OPEN`, with the rows of the
 datasheet's open items pending (the pump's two mismatch rows, VCO pushing
 at 50 MHz and the model's agreement goal) and its three planted faults
 caught, and `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS`. The
 whole loop runs on a packaged supply (a bond wire and the `decap` cell),
-and `loop_tran` took LOOPS minutes at tt, slow, cold and fast. The
+and `loop_tran` took 42.4, 41.7, 42.5 and 43.9 minutes at tt, slow, cold and fast. The
 datasheet's figures come from that run.
 
 ## 3 Sign-off
