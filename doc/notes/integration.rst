@@ -49,18 +49,18 @@ over 200 periods from the 100th) with the settings below. The errors are
 against the 1 ps run. The scratch decks are ``build/la/vcoconv`` of this
 session and are not kept.
 
-=============================  ===========  ========  ===============  =======
+=============================  ===========  ========  ================  =======
 setting                        f (MHz)      error     points in 130 ns  CPU (s)
-=============================  ===========  ========  ===============  =======
-trap, reltol 1e-5, 1 ps        2419.43      0         130072           89
+=============================  ===========  ========  ================  =======
+trap, reltol 1e-5, 1 ps        2419.43      0         130072            89
 gear, reltol 1e-4, 2 ps        2418.77      -0.03%    65048
-trap, reltol 5e-4, 5 ps        2418.34      -0.05%    26020            14.1
-trap, reltol 5e-4, 7 ps        2417.24      -0.09%    18592            10.3
-trap, reltol 5e-4, 10 ps       2414.93      -0.19%    13021            8.2
+trap, reltol 5e-4, 5 ps        2418.34      -0.05%    26020             14.1
+trap, reltol 5e-4, 7 ps        2417.24      -0.09%    18592             10.3
+trap, reltol 5e-4, 10 ps       2414.93      -0.19%    13021             8.2
 gear, reltol 1e-4, 10 ps       2411.13      -0.34%    17704
-gear, reltol 1e-4, 25 ps       2409.87      -0.40%    16273            13.4
-trap, reltol 5e-4, 20 ps       2404.90      -0.60%    7010             5.2
-=============================  ===========  ========  ===============  =======
+gear, reltol 1e-4, 25 ps       2409.87      -0.40%    16273             13.4
+trap, reltol 5e-4, 20 ps       2404.90      -0.60%    7010              5.2
+=============================  ===========  ========  ================  =======
 
 The CPU time of the 1 ps run is band 0's. At band 0 and 0.8 V the 1 ps run
 gave 2747.9 MHz, trap at 5 ps 2746.3 MHz and gear at 25 ps 2737.9 MHz
