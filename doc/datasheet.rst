@@ -237,9 +237,9 @@ which damps the wire's resonance to a Q of about 0.8, beside 100 pF
 undamped. The supply impedance that the IP sees peaks at 1.73 to 1.84 ohm
 near 250 MHz, against 5.2 ohm for a bare 405 pF, and is 0.61 ohm at the
 reference rate, where it is the wire's own (AC runs of the wire and the
-cell at the four corners, integration notes, section 2). The ripple and
-spur on the packaged supply, from the CI run of section 11, are listed
-below.
+cell's schematic at the four corners, integration notes, section 2). The ripple and
+spur on the packaged supply, from the CI run of section 11 (schematics
+with the extracted VCO core), are listed below.
 
 =======  ===============  ===========  ==========  ===========
 corner   vdd ripple (mV)  spur (dBc)   power (mW)  lock after

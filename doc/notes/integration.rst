@@ -419,3 +419,22 @@ search's window. Only slow was run on the ideal supply.
     their frequency (``z_1.25e9``), and ngspice printed nothing for the
     names holding a second dot, without an error. Fix: the measurements
     are named by whole MHz (``z1250m``).
+
+3.11 Filter row without a supply
+    Cause: ``lpf_crossover`` first ran in the CI of 093a57f, where signoff
+    stopped it because ``lpf_ac`` never uses ``{vdd}``, which the corners
+    set. Fix: the row's reason states that the filter is passive and its
+    corners set R, C and temperature.
+
+3.12 Agreement goal missed after the reset cut
+    Cause: with reset held 14 cycles on the packaged supply, the typical
+    run locked in 40 cycles, and the model's worst case of the typical band
+    is 51, so ``model_agreement_pct`` read 27.5% (CI of 093a57f). The run at
+    20 cycles of reset on an ideal supply gave 46 against 49. Fix: none yet.
+    The goal stands in ``signoff/pending`` with these figures.
+
+3.13 CPU time read in a subshell
+    Cause: the first ``.ci/run`` read ``times`` through a process
+    substitution, whose subshell counts only its own children, and printed
+    zero. Fix: ``times`` writes to a file in the script's own shell, and
+    the figure is read from there.
