@@ -371,6 +371,9 @@ crossings`` shared the machine (3.9 to 4.7 minutes in the run of 093a57f). A CI 
 the same circuits at commit 093a57f gave the same figures and failed only
 on the filter row's missing supply reason and on the agreement goal, which
 commit 7981eee states and lists as open. Later commits change documents and
-one Tcl solver shared by the pushing fit, whose tests pass. The plots of
+one Tcl solver shared by the pushing fit. A last clean-clone CI run at
+commit aa56a81, alone on the machine, gave the same figures in 51 minutes
+(282.8 CPU minutes, loop runs 39.6 to 41.1 minutes, faults stage 9.2
+minutes, 280 tests passed). The plots of
 section 9, except the layout, are those of the CI run of 7660a16 and were
 not redrawn.

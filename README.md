@@ -39,7 +39,9 @@ at 50 MHz and the model's agreement goal) and its three planted faults
 caught, and `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS`. The
 whole loop runs on a packaged supply (a bond wire and the `decap` cell),
 and `loop_tran` took 42.4, 41.7, 42.5 and 43.9 minutes at tt, slow, cold and fast. The
-datasheet's figures come from that run.
+datasheet's figures come from that run. A last clean-clone run at commit
+aa56a81, alone on the machine, gave the same figures, green in 51 minutes
+with 282.8 CPU minutes.
 
 ## 3 Sign-off
 
