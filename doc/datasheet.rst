@@ -104,8 +104,8 @@ ref_spur (stretch)        -60 dBc or lower             -82.7 to -71.2 dBc       
 band_overlap              2 or more                    2.93 to 3.26                 extracted   vco_bands, all four
 band_low                  2.40 GHz or lower            2.214 to 2.231 GHz           extracted   vco_bands, all four
 band_high                 2.60 GHz or higher           2.687 to 2.829 GHz           extracted   vco_bands, all four
-vco_noise                 -108 dBc/Hz or lower         -113.5 dBc/Hz                extracted   vco_noise, slow
-vco_noise (stretch)       -112 dBc/Hz or lower         -113.5 dBc/Hz                extracted   vco_noise, slow
+vco_noise                 -108 dBc/Hz or lower         -113.5 dBc/Hz, Leeson        extracted   vco_noise, slow
+vco_noise (stretch)       -112 dBc/Hz or lower         -113.5 dBc/Hz, Leeson        extracted   vco_noise, slow
 cp_mismatch               5% or less                   0.052 to 0.078%              schematic   cp_dc, all four
 cp_mismatch_mc            5% or less, 30 samples       1.62% worst                  schematic   cp_dc, tt
 cp_amp_pm                 45 deg or more               93.3 to 101.5 deg            schematic   cp_stab, all four
@@ -113,7 +113,7 @@ model_cal_lock            200 cycles or fewer          135 to 148               
 loop_pm                   50 deg or more               54.8 to 59.9 deg             model       model, all four
 model_lock                100 cycles or fewer          51                           model       model, tt
 model_agreement_pct       25% or less                  27.5% (open)                 model       model and loop_tran, tt
-jitter                    3 ps or less                 0.586 ps                     model       budget, slow
+jitter                    3 ps or less                 0.586 ps, Leeson             model       budget, slow
 logic_failures            0                            0                            RTL         logic
 logic_reset_unknown       0                            0                            RTL         logic
 flow_violations           0                            0                            layout      flow
@@ -121,9 +121,10 @@ flow_setup_slow, _fast    0 ns or more                 2.312, 3.240 ns          
 flow_hold_slow, _fast     0 ns or more                 0.371, 0.095 ns              layout      flow
 ========================  ===========================  ===========================  ==========  ==========================
 
-The model's lock figure is the worst of 256 phase cases in the typical
-band, and the transistor run is one such case, so the agreement goal is
-open (section 10).
+A figure marked Leeson is the VCO estimate of section 6, or a budget
+built on it. The model's lock figure is the worst of 256 phase cases in
+the typical band, and the transistor run is one such case, so the
+agreement goal is open (section 10).
 
 The project's own rows are listed below. The pump rows come from
 ``cp_charge`` through the reference buffer, PFD and pump on their
@@ -217,13 +218,22 @@ total        0.586        100
 ===========  ===========  ==========
 
 The shares are each source's integrated phase variance over the total,
-from 10 kHz to 10 MHz. The VCO alone reaches -113.5 dBc/Hz at 1 MHz. A
-seeded time-domain check of the VCO estimate at the slow corner (``make
-noise-check`` on the extracted core of commit d934198, before the
-varactor bias filter of section 7) agreed within 1 dB with its white part at 1 MHz and read 3.6 dB
-above it at 100 kHz. It does not test the flicker term (noise check
-notes). The curves
-are plotted in ``doc/noise_budget.png``.
+from 10 kHz to 10 MHz. The curves are plotted in
+``doc/noise_budget.png``.
+
+The VCO alone reaches -113.5 dBc/Hz at 1 MHz. This is the Leeson estimate
+of the specification, and it leaves out the noise of the tail current and
+its bias, which the core turns into FM through the oscillation amplitude
+and the MOS varactors. An estimate outside the project's benches that adds
+this path at the core's own sensitivity to tail current finds that the
+VCO's noise at 1 MHz at the slow corner then misses -108 dBc/Hz and that
+the jitter is several times larger, though still under 3 ps.
+
+A seeded time-domain check of the VCO estimate at the slow corner (``make
+noise-check`` on the extracted core of commit d934198, before the varactor
+bias filter of section 7) agreed within 1 dB with its white part at 1 MHz
+and read 3.6 dB above it at 100 kHz. It tests neither the flicker term nor
+noise on the tail current and its bias (noise check notes, section 4).
 
 7 Supply
 --------
@@ -282,7 +292,10 @@ at DC, because the tail's gate lags vdd above the bias diode's bandwidth,
 and the row of -50 to 50 MHz/V at 50 MHz is not met (section 10). To keep
 the VCO term within 1 dB of its -113.5 dBc/Hz at 1 MHz at the slow corner,
 the supply noise must stay under 5.5 nV/√Hz at 1 MHz, taken with the DC
-pushing of 274 MHz/V because pushing at 1 MHz was not measured.
+pushing of 274 MHz/V because pushing at 1 MHz was not measured. The
+-113.5 dBc/Hz that this bound protects is the Leeson estimate of section 6
+without the tail-current path, so the bound does not keep the VCO's total
+noise within 1 dB.
 
 8 Area
 ------
@@ -342,8 +355,9 @@ vco_push_50m                -176 to -295 MHz/V at 50 MHz against -50 to 50, afte
                             attempts (VCO notes, sections 8.17, 8.18 and 8.21)
 model_bench_time            the model bench takes 3.9 to 5.3 minutes a corner in CI
                             against the 4-minute aim, because four or five bands are swept
-noise_check_flicker         the noise check does not test the flicker term of the VCO
-                            estimate yet (design review DR-31)
+noise_check_flicker         the noise check tests neither the flicker term of the VCO
+                            estimate nor noise on the tail current and its bias
+                            (design review DR-31 and DR-38)
 relock_preset               the fast relock and the lock detector are not built yet
                             (design review DR-37)
 ==========================  ==============================================================

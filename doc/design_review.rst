@@ -358,3 +358,9 @@ columns. None of them eases a limit.
        difference of the up and down pulses.
      - Not covered yet. The relock mode and the lock detector belong to a
        later step.
+   * - DR-38
+     - Tail-current noise reaches the frequency through the amplitude and
+       the varactors, outside the Leeson estimate.
+     - Minor.
+     - No circuit change.
+     - Stated in the datasheet, section 6. No bench measures the path yet.

@@ -36,8 +36,8 @@ steps of 20 ps with reltol 1e-3 to fit the run into about 20 minutes at one
 thread. The rising zero crossings of ``v(outp) - v(outn)`` give the phase
 as the deviation from a straight line through all edges. The first
 difference of the phase is transformed without a window and divided by
-|1 - exp(-jw)|^2, so that a steep spectrum does not leak into the bins from
-below (``noise::phase_density``). The level at an offset is the power mean
+``|1 - exp(-jw)|^2``, so that a steep spectrum does not leak into the bins
+from below (``noise::phase_density``). The level at an offset is the power mean
 over the bins from half to twice the offset, each moved to the offset along
 the 1/f^2 slope of the white term. A 20 us record has three bins in the
 100 kHz band and 30 in the 1 MHz band.
@@ -89,12 +89,12 @@ current across the tank exercises.
 The table below compares the transient with both forms of the estimate, in
 dBc/Hz.
 
-===========  ======  ==========  ==========  ==========  ==========  ==========
-offset       bins    budget VCO  white term  seed 1      seed 2      mean
-===========  ======  ==========  ==========  ==========  ==========  ==========
-100 kHz      3 + 3   -84.6       -99.6       -95.5       -96.6       -96.0
-1 MHz        30 + 30 -113.5      -119.6      -120.0      -118.0      -118.9
-===========  ======  ==========  ==========  ==========  ==========  ==========
+===========  =======  ==========  ==========  ==========  ==========  ==========
+offset       bins     budget VCO  white term  seed 1      seed 2      mean
+===========  =======  ==========  ==========  ==========  ==========  ==========
+100 kHz      3 + 3    -84.6       -99.6       -95.5       -96.6       -96.0
+1 MHz        30 + 30  -113.5      -119.6      -120.0      -118.0      -118.9
+===========  =======  ==========  ==========  ==========  ==========  ==========
 
 The seed 1 run is ``build/noise_check/run`` (made before the seed argument,
 with the header's draw, which ``setseed 1`` repeats) and the seed 2 run is
@@ -127,6 +127,9 @@ check does not exercise it (section 4).
   themselves, with each device's gate-referred noise taken from ``.noise``.
   Until then the budget's VCO term holds the 1/f^3 part only as the
   Leeson assumption.
+* Noise on the tail current and its bias is not injected. It is common
+  mode at the tank and moves the frequency through the amplitude and the
+  varactors, a path that the estimate leaves out as well.
 * The core's noise is injected as stationary. The cyclostationary noise of
   the switching pair is not modelled, as in the estimate.
 * Each run took 21 to 22 minutes on the shared machine (8 cores with up to

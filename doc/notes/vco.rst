@@ -433,7 +433,9 @@ The supply-noise density at 1 MHz that keeps the VCO term within 1 dB of
 its -113.5 dBc/Hz at slow makes the supply term 5.87 dB lower, -119.4 dBc/Hz.
 With the DC pushing at slow (274 MHz/V) as the pushing at 1 MHz, that is
 5.5 nV/sqrt(Hz). The pushing at 1 MHz was not measured, and the tail gate's
-lag may already raise it there.
+lag may already raise it there. The -113.5 dBc/Hz is the Leeson estimate,
+which leaves out the noise of the tail current and its bias (datasheet,
+section 6), so this bound does not keep the VCO's total noise within 1 dB.
 
 7 Testbenches
 -------------
@@ -550,7 +552,7 @@ sources failed. The band code is now a ``.param`` changed with
 ``alterparam`` and ``reset``, or a PWL written with ``{vdd}``.
 
 8.10 Guard rings too close to the gates
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With gate contacts on one side only, the generator's guard ring left pSD
 within 0.3 um of every gate on the other side, which gave 243 pSD.i and
