@@ -212,21 +212,26 @@ three model simulations a corner. The second run shared the machine from
 its 12th minute to its end with ``make crossings`` (three simulations at
 once).
 
-==========================  ==============  ==============
-figure                      093a57f         7981eee
-==========================  ==============  ==============
-wall time (min)             47              55
-CPU time (min)              272.2           291.9
-loop_tran tt, slow (min)    36.4, 35.5      42.4, 41.7
-loop_tran cold, fast (min)  36.5, 37.5      42.5, 43.9
-faults stage (min)          8.5             9.7
-model bench (min)           3.9 to 4.7      4.1 to 5.3
-==========================  ==============  ==============
+==========================  ==============  ==============  ==============
+figure                      093a57f         7981eee         7671c11
+==========================  ==============  ==============  ==============
+wall time (min)             47              55              100
+CPU time (min)              272.2           291.9           587.0
+loop_tran tt, slow (min)    36.4, 35.5      42.4, 41.7      stopped at 75
+loop_tran cold, fast (min)  36.5, 37.5      42.5, 43.9      stopped at 75
+faults stage (min)          8.5             9.7             22.3
+model bench (min)           3.9 to 4.7      4.1 to 5.3      7.8 to 9.3
+==========================  ==============  ==============  ==============
 
 The loop runs set CI's length, and the faults stage follows them. The 272
 CPU minutes of the first run would take about 2.3 hours on two cores,
 against CI's limit of 120 minutes, so the two-core case still waits for
 fewer devices in the dividers and PFD (section 1.2).
+
+The run of 7671c11 changed documents alone against aa56a81, whose run
+took 51 minutes, and the same jobs took about twice as long on the machine
+that day (section 3.14). Its model bench figures are the spans of each
+corner's file times, since the bench prints no time of its own.
 
 2 Supply
 --------
@@ -438,3 +443,13 @@ search's window. Only slow was run on the ideal supply.
     substitution, whose subshell counts only its own children, and printed
     zero. Fix: ``times`` writes to a file in the script's own shell, and
     the figure is read from there.
+
+3.14 Whole-loop time-out on a slower day
+    Cause: the clean-clone ``.ci/run`` of 7671c11, a change of documents
+    alone, stopped all four loop runs at their 75-minute time-out, and its
+    faults stage took 22.3 minutes against 8.5 to 9.7 for the same circuits
+    before, so the machine ran the same jobs about 2.3 times slower. Every
+    other row gave the figures of the earlier runs, and ``signoff run
+    signoff/vco_core.toml`` ended SIGNOFF PASS. Fix: none yet. A slower
+    machine needs the loop's cost per cycle lowered (section 1.2), which is
+    the step that two cores need as well.
