@@ -205,7 +205,7 @@ about 3.2 minutes at each corner, beside the pump fault's four
 1.4 CI run time
 ~~~~~~~~~~~~~~~
 
-Two clean-clone runs of ``.ci/run`` with an empty HOME on eight cores gave
+Three clean-clone runs of ``.ci/run`` with an empty HOME on eight cores gave
 the times below. The loop runs hold reset for 14 cycles instead of 20, run
 on the packaged supply of section 2, and no longer share their cores with
 three model simulations a corner. The second run shared the machine from
@@ -229,9 +229,15 @@ against CI's limit of 120 minutes, so the two-core case still waits for
 fewer devices in the dividers and PFD (section 1.2).
 
 The run of 7671c11 changed documents alone against aa56a81, whose run
-took 51 minutes, and the same jobs took about twice as long on the machine
-that day (section 3.14). Its model bench figures are the spans of each
-corner's file times, since the bench prints no time of its own.
+took 51 minutes. Its model bench figures are the spans of each corner's
+file times, since the bench prints no time of its own. After it, the deck
+of its typical loop run, cut to 12 cycles, took 245 s of wall time alone
+and 230 to 250 s with eight copies at once (scratch folders ``/tmp/speed``,
+not kept). That is about 20 s a cycle, against the 9 of slice a in section
+1.2, so the machine ran the same work about 2.2 times slower and the load
+of the other jobs added little. With the ratio of 1.29 between the CI run
+of 7981eee and slice a, a whole 220-cycle run takes about 95 minutes here,
+and ``minutes`` of ``loop_tran`` is 140.
 
 2 Supply
 --------
@@ -444,12 +450,13 @@ search's window. Only slow was run on the ideal supply.
     zero. Fix: ``times`` writes to a file in the script's own shell, and
     the figure is read from there.
 
-3.14 Whole-loop time-out on a slower day
+3.14 Whole-loop time-out on a slower machine
     Cause: the clean-clone ``.ci/run`` of 7671c11, a change of documents
     alone, stopped all four loop runs at their 75-minute time-out, and its
     faults stage took 22.3 minutes against 8.5 to 9.7 for the same circuits
-    before, so the machine ran the same jobs about 2.3 times slower. Every
-    other row gave the figures of the earlier runs, and ``signoff run
-    signoff/vco_core.toml`` ended SIGNOFF PASS. Fix: none yet. A slower
-    machine needs the loop's cost per cycle lowered (section 1.2), which is
-    the step that two cores need as well.
+    before. A cut of the same deck ran about 2.2 times slower than slice a
+    (section 1.4). Every other row gave the figures of the earlier runs,
+    and ``signoff run signoff/vco_core.toml`` ended SIGNOFF PASS. Fix: the
+    time-out was set from the measured cost (140 minutes). CI then misses
+    its 60-minute aim on this machine, which stands in ``signoff/pending``
+    until the loop's cost per cycle falls (section 1.2).
