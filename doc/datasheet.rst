@@ -360,7 +360,7 @@ noise_check_flicker         the noise check tests neither the flicker term of th
                             (design review DR-31 and DR-38)
 relock_preset               the fast relock and the lock detector are not built yet
                             (design review DR-37)
-ci_time                     the clean-clone CI of 7671c11 took 100 minutes on this
+ci_time                     the clean-clone CI of b38cea5 took 118 minutes on this
                             machine against the 60-minute aim, because a loop run costs
                             about 20 s a cycle here (integration notes, section 1.4)
 ==========================  ==============================================================

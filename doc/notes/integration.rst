@@ -205,23 +205,23 @@ about 3.2 minutes at each corner, beside the pump fault's four
 1.4 CI run time
 ~~~~~~~~~~~~~~~
 
-Three clean-clone runs of ``.ci/run`` with an empty HOME on eight cores gave
+Four clean-clone runs of ``.ci/run`` with an empty HOME on eight cores gave
 the times below. The loop runs hold reset for 14 cycles instead of 20, run
 on the packaged supply of section 2, and no longer share their cores with
 three model simulations a corner. The second run shared the machine from
 its 12th minute to its end with ``make crossings`` (three simulations at
 once).
 
-==========================  ==============  ==============  ==============
-figure                      093a57f         7981eee         7671c11
-==========================  ==============  ==============  ==============
-wall time (min)             47              55              100
-CPU time (min)              272.2           291.9           587.0
-loop_tran tt, slow (min)    36.4, 35.5      42.4, 41.7      stopped at 75
-loop_tran cold, fast (min)  36.5, 37.5      42.5, 43.9      stopped at 75
-faults stage (min)          8.5             9.7             22.3
-model bench (min)           3.9 to 4.7      4.1 to 5.3      7.8 to 9.3
-==========================  ==============  ==============  ==============
+==========================  ==============  ==============  ==============  ==============
+figure                      093a57f         7981eee         7671c11         b38cea5
+==========================  ==============  ==============  ==============  ==============
+wall time (min)             47              55              100             118
+CPU time (min)              272.2           291.9           587.0           695.0
+loop_tran tt, slow (min)    36.4, 35.5      42.4, 41.7      stopped at 75   93.7, 91.4
+loop_tran cold, fast (min)  36.5, 37.5      42.5, 43.9      stopped at 75   94.3, 95.7
+faults stage (min)          8.5             9.7             22.3            19.0
+model bench (min)           3.9 to 4.7      4.1 to 5.3      7.8 to 9.3      12.4 to 14.1
+==========================  ==============  ==============  ==============  ==============
 
 The loop runs set CI's length, and the faults stage follows them. The 272
 CPU minutes of the first run would take about 2.3 hours on two cores,
@@ -237,7 +237,11 @@ not kept). That is about 20 s a cycle, against the 9 of slice a in section
 1.2, so the machine ran the same work about 2.2 times slower and the load
 of the other jobs added little. With the ratio of 1.29 between the CI run
 of 7981eee and slice a, a whole 220-cycle run takes about 95 minutes here,
-and ``minutes`` of ``loop_tran`` is 140.
+and ``minutes`` of ``loop_tran`` is 140. The run of b38cea5, with that
+time-out, was green in 118 minutes with the loop runs at 91.4 to 95.7
+minutes, 2 minutes inside CI's 120-minute stop, and gave the figures of
+the datasheet. Its model bench ran beside the loop runs, so its spans are
+longer than those of 7671c11, where the loop runs had stopped.
 
 2 Supply
 --------
